@@ -1,34 +1,44 @@
-* velin-ref supply rejection, supply behind 10 ohm
+* velin-ref supply rejection in both ranges, supply behind 10 ohm
 .include cells/velin_core.spice
 .include cells/velin_ref.spice
 
-* SUPPLY AND PINS
-VSUP sup 0 dc {vdd} ac 1
-RSUP sup vdd 10
-VEN en_drive 0 {vdd}
-REN en_drive en 1k
-VRSEL rsel_drive 0 0
-RRSEL rsel_drive rsel 1k
+* TOP LEVEL WITH GP BROUGHT OUT
+.subckt ref_gp VDD VSS EN RSEL VREF GP
+XCORE VDD VSS GP GC A B Y Y ISNK IBIAS VREF RSEL velin_core
+XMIR GP GC A B Y SNS IBIAS ISNK VREF VDD mirror
+XSU EN GP GC Y SNS ISNK VDD VSS startup
+XWIRE VDD VSS GP GC A B Y ISNK IBIAS SNS VREF velin_wires
+.ends ref_gp
 
-XDUT vdd 0 en rsel vref velin_ref
+* ONE COPY PER RANGE
+* Each copy has its own supply, so the two responses do not mix.
+VSUP_LOW sup_low 0 dc {vdd} ac 1 pwl(0 0 10u {vdd})
+RSUP_LOW sup_low vdd_low 10
+VEN_LOW en_low_drive 0 dc {vdd} pwl(0 0 10u {vdd})
+REN_LOW en_low_drive en_low 1k
+VRSEL_LOW rsel_low_drive 0 0
+RRSEL_LOW rsel_low_drive rsel_low 1k
+XLOW vdd_low 0 en_low rsel_low vref_low gp_low ref_gp
+CLOAD_LOW vref_low 0 10p
+RLOAD_LOW vref_low 0 1meg
 
-* LOAD
-CLOAD vref 0 10p
-RLOAD vref 0 1meg
+VSUP_HIGH sup_high 0 dc {vdd} ac 1 pwl(0 0 10u {vdd})
+RSUP_HIGH sup_high vdd_high 10
+VEN_HIGH en_high_drive 0 dc {vdd} pwl(0 0 10u {vdd})
+REN_HIGH en_high_drive en_high 1k
+RRSEL_HIGH en_high_drive rsel_high 1k
+XHIGH vdd_high 0 en_high rsel_high vref_high gp_high ref_gp
+CLOAD_HIGH vref_high 0 10p
+RLOAD_HIGH vref_high 0 1meg
 
-* Tighter tolerances, because the operating point stopped short of the
-* solution with the defaults.
-.options method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7
+* Newton starts from the hints. Where it fails, source stepping follows at
+* once, because gmin stepping spent minutes and failed at fast_hot.
+.options method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 gminsteps=0
 .control
 set num_threads=1
-optran 0 0 0 50n 100u 10u
 op
-write psrr_op.raw v(vref) v(xdut.b) v(xdut.xcore.xptat.c)
-tran 50n 20u
-set appendwrite
-write psrr_op.raw v(vref)
-unset appendwrite
+write psrr_op.raw all
 ac dec 20 10 10meg
-write psrr.raw v(vref) v(vdd)
+write psrr.raw v(vref_low) v(vdd_low) v(vref_high) v(vdd_high)
 .endc
 .end

@@ -3,9 +3,10 @@
 .include cells/velin_ref.spice
 
 * SUPPLY AND PINS
-VSUP sup 0 {vdd}
+* The ramps serve the start-up that hints the operating point.
+VSUP sup 0 dc {vdd} pwl(0 0 10u {vdd})
 RSUP sup vdd 10
-VEN en_drive 0 {vdd}
+VEN en_drive 0 dc {vdd} pwl(0 0 10u {vdd})
 REN en_drive en 1k
 
 * TOP LEVEL WITH BOTH LOOPS CUT
@@ -26,18 +27,13 @@ Iprobe_y 0 yo dc 0 ac 0
 CLOAD vref 0 10p
 RLOAD vref 0 1meg
 
-* Tighter tolerances, because the operating point stopped short of the
-* solution with the defaults.
-.options method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7
+* Newton starts from the hints. Where it fails, source stepping follows at
+* once, because gmin stepping spent minutes and failed at fast_hot.
+.options method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 gminsteps=0
 .control
 set num_threads=1
-optran 0 0 0 50n 100u 10u
 op
-write stb_op.raw v(vref) v(b) v(xcore.xptat.c)
-tran 50n 20u
-set appendwrite
-write stb_op.raw v(vref)
-unset appendwrite
+write stb_op.raw all
 
 ac dec 20 10 1g
 write stb.raw v(gpo) i(vprobe_gp)

@@ -34,9 +34,11 @@ GP, A, B and V_X at their started values. A transient from the ramp gave
   window). Tighter tolerances (abstol 1e-14, vntol 1e-7) gave the right
   point, but the stb run then spent more than 15 minutes in gmin stepping
   once Q1 and Q2 grew to 108 instances.
-- Fix: psrr and stb take their operating point from a 100 us transient with
-  a 10 us supply ramp (ngspice ``optran``), and the post script checks that
-  a 20 us transient started from that point keeps VREF within 0.1 %.
+- Fix: psrr and stb took their operating point from a 100 us transient with
+  a 10 us supply ramp (ngspice ``optran``), and the post script checked
+  that a 20 us transient started from that point kept VREF within 0.1 %.
+  This was replaced later by a hinted Newton point (see the note on AC runs
+  from a transient operating point).
 
 DC temperature sweep in the 0.45 V range
 ----------------------------------------
@@ -172,32 +174,47 @@ higher and the GP correction does not cancel it.
 - The row stays open. The next attempt is the plan's fallback, a replica
   servo that holds a replica unit's drain at VREF.
 
-Miller fault not caught
------------------------
+AC runs from a transient operating point
+----------------------------------------
 
-With a tenth of the Miller capacitor the amplifier loop oscillates. The stb
-bench takes its operating point from a transient, which then does not
-settle, and its post script stops with an error, which does not count as a
-caught fault. A Newton operating point with start-up hints reaches the
-equilibrium at tt and fast_hot but fails outright at slow_cold, and a
-Newton run seeded from a stabilised transient converged to the all-off
-state. The fault stays open. A transient operating point taken with large
-backward-Euler steps damps the oscillation numerically, but on the faulty
-circuit it fell into the all-off state.
+The psrr and stb benches took their operating point from ngspice's
+transient method (``optran``). The node voltages agreed with a Newton
+operating point to 0.1 uV, and every device's operating-point values
+agreed, yet the loop gain did not. At tt the amplifier loop read 62.1°
+and a DC loop gain of 2090 after ``optran``, and 54.1° and 2620 after a
+Newton point, and the ``optran`` figure moved with the integration method
+(63.2° trapezoidal, 58.7° with 2 us backward-Euler steps).
 
-A trial bench took a Newton operating point with hints from a first
-start-up that had 1 nF from GP to VDD, so that even the faulty loop
-settled. It caught the fault at every corner (-40°, -53° and -27° at tt,
-slow_cold and fast_hot) and gave 54.1°, 54.3° and 56.8° on the real
-circuit. At tt the Newton point was not reproducible, however. The AC runs
-recompute it, and after a change as small as the hint list it fell into
-the all-off state, so the trial is not in use.
+- Check: a 0.2 mV step of offset in series with the OTA's INP input, in a
+  transient from the ramp, against the closed-loop AC response of the
+  same circuit turned into a step response. The Newton point's AC predicts
+  a peak of -1.126 at 1.90 us, and the transient gives -1.137 at 1.93 us.
+  The ``optran`` point's AC predicts -1.037 at 2.28 us. The Newton figure
+  is the true one, and the amplifier loop had 54°, not 62°.
+- Cause: inside ngspice's AC analysis after an ``optran`` point. A small RC
+  and MOS test circuit shows no difference between the two, so the fault
+  was not isolated further.
+- Fix: psrr and stb are command benches (``velin/acrun.py``). A start-up
+  from the supply ramp, with 1 nF from GP to VDD so that even an unstable
+  amplifier loop comes to rest, gives every node's voltage. These hint a
+  Newton operating point of the real circuit, without the capacitor, and
+  the run fails if that point lies more than 50 mV from the start-up on any
+  node, or if ngspice falls back to a transient operating point.
 
-The phase margin itself depends on how the operating point was reached,
-although the node voltages agree to 0.1 uV. At tt the transient operating
-point gives 62.1° with gear, 63.2° with trapezoidal integration and 58.7°
-with 2 us backward-Euler steps, and the Newton operating points of the
-trial bench gave 54.1°. This is not explained yet.
+At fast_hot Newton does not converge from the hints, even with every
+internal node hinted and with the hints from a 3 ms start-up, and gmin
+stepping then spent minutes and failed. Source stepping converges in a few
+seconds to the hinted point, so the benches skip gmin stepping.
+
+Miller fault
+------------
+
+With a tenth of the Miller capacitor the amplifier loop oscillates, so a
+transient operating point never settles and the stb bench stopped with an
+error. The hinted Newton point above reaches the equilibrium of the faulty
+circuit, which is the good circuit's DC solution. In ``signoff sim`` runs
+of the stb bench with the patch applied, pm read -40.0°, -52.8° and -26.6°
+at tt, slow_cold and fast_hot, so the fault is caught at every corner.
 
 Runs at the crossings of the ranges
 -----------------------------------

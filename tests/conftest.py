@@ -14,6 +14,7 @@ DECKS = {
         "multi_bin.raw", "multi_asc.raw", "vectors_bin.raw",
     ],
     "loopgain_two_pole.cir": ["loopgain.raw"],
+    "hint_fixture.cir": ["hint_op.raw", "hint_settle.raw"],
 }
 
 _ERROR_LINE = re.compile(r"^\s*error\b", re.IGNORECASE | re.MULTILINE)

@@ -36,10 +36,6 @@ def check_started(label, r1_drop, vref, temp_c, window):
         raise NotStarted(f"{label}: VREF {vref:.4f} V is outside {low} to {high} V")
 
 
-def window_for(rsel_high):
-    return WINDOW_045 if rsel_high else WINDOW_075
-
-
 def corner_temp():
     value = os.environ.get("SIGNOFF_TEMP")
     if value is None:
@@ -135,43 +131,6 @@ def tc():
         figure(label, measure.box_tc_ppm(temps, values))
 
 
-def check_op(path, prefix, rsel_high=False):
-    """Check the operating point, then check that a transient started from it
-    stays there. ngspice can return a point that is no solution when its
-    gmin and source stepping fail, and the transient moves away from it."""
-    plots = read_raw(path)
-    point = find_plot(plots, "operating point")
-    vref = float(point.vector("v(vref)").real[0])
-    r1_drop = float(r1_drop_of(point, prefix)[0])
-    check_started("operating point", r1_drop, vref, corner_temp(), window_for(rsel_high))
-    held = find_plot(plots, "transient")
-    vref_after = float(held.vector("v(vref)").real[-1])
-    if abs(vref_after - vref) > 1e-3 * vref:
-        raise NotStarted(f"operating point: VREF moves from {vref:.5f} V to {vref_after:.5f} V "
-                         "in a transient started there, so it is no steady state")
-
-
-def psrr():
-    check_op(run_file("psrr_op.raw"), "xdut.")
-    plot = find_plot(read_raw(run_file("psrr.raw")), "ac")
-    value = measure.psrr_db(plot.scale, plot.vector("v(vref)"), plot.vector("v(vdd)"))
-    figure("psrr_1k_db", value)
-
-
-def stb():
-    check_op(run_file("stb_op.raw"), "")
-    plots = read_raw(run_file("stb.raw"))
-    for label, node, probe, first in (("pm_deg", "v(gpo)", "i(vprobe_gp)", 0),
-                                      ("ctat_pm_deg", "v(yo)", "i(vprobe_y)", 2)):
-        voltage_run = find_plot(plots, "ac", first)
-        current_run = find_plot(plots, "ac", first + 1)
-        loop_gain = measure.loop_gain_tian(voltage_run.vector(node), voltage_run.vector(probe),
-                                           current_run.vector(node), current_run.vector(probe))
-        if abs(loop_gain[0]) < 10:
-            raise ValueError(f"{label}: DC loop gain {abs(loop_gain[0]):.3g} is under 20 dB, loop not closed")
-        figure(label, measure.phase_margin_deg(voltage_run.scale, loop_gain))
-
-
 def rsel():
     plot, t = tran(run_file("rsel.raw"))
     vref = plot.vector("v(vref)").real
@@ -220,19 +179,24 @@ def skew():
         figure(label, worst * 1e6)
 
 
-BENCHES = {function.__name__: function for function in (startup, line, tc, psrr, stb, rsel, restart, skew)}
+BENCHES = {function.__name__: function for function in (startup, line, tc, rsel, restart, skew)}
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: python3 -m velin.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+def dispatch(module, benches, argv):
+    """Run the bench named in argv; 2 for a bad call, 1 for any failure."""
+    if len(argv) != 2 or argv[1] not in benches:
+        print(f"usage: python3 -m {module} {{{','.join(benches)}}}", file=sys.stderr)
         return 2
     try:
-        BENCHES[argv[1]]()
-    except (RawFileError, KeyError, ValueError, NotStarted, RuntimeError) as error:
+        benches[argv[1]]()
+    except (RawFileError, KeyError, ValueError, OSError, NotStarted, RuntimeError) as error:
         print(f"{argv[1]}: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def main(argv):
+    return dispatch("velin.post", BENCHES, argv)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,70 @@
+import pytest
+
+from velin import acrun, post
+
+
+def test_hints_are_node_voltages_only(raw_dir):
+    hints = acrun.node_hints(raw_dir / "hint_settle.raw")
+    assert hints["in"] == pytest.approx(1.0)
+    assert hints["out"] == pytest.approx(0.5)
+    assert not [node for node in hints if "#" in node or node.startswith("i(")]
+
+
+def test_point_at_its_hints_passes(raw_dir):
+    hints = acrun.node_hints(raw_dir / "hint_settle.raw")
+    point = acrun.check_against_hints(raw_dir / "hint_op.raw", hints)
+    assert point.vector("v(out)").real[0] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("shift", [0.06, -0.06])
+def test_point_away_from_its_hints_fails(raw_dir, shift):
+    hints = acrun.node_hints(raw_dir / "hint_settle.raw")
+    hints["out"] += shift
+    with pytest.raises(post.NotStarted, match="v\\(out\\)"):
+        acrun.check_against_hints(raw_dir / "hint_op.raw", hints)
+
+
+def test_point_within_tolerance_passes(raw_dir):
+    hints = acrun.node_hints(raw_dir / "hint_settle.raw")
+    hints["out"] += 0.04
+    acrun.check_against_hints(raw_dir / "hint_op.raw", hints)
+
+
+def test_nodeset_lines(tmp_path):
+    path = tmp_path / "nodeset.spice"
+    acrun.write_nodeset(path, {"x1.out": 0.5, "in": 1.0})
+    assert path.read_text().splitlines() == [".nodeset v(in)=1", ".nodeset v(x1.out)=0.5"]
+
+
+def test_bench_body_drops_cell_includes_and_control():
+    title, circuit, control = acrun.bench_body("benches/stb.sp")
+    assert title.startswith("* ")
+    assert ".include" not in circuit
+    assert "Vprobe_gp" in circuit
+    assert control.startswith(".control") and control.rstrip().endswith(".endc")
+    assert ".control" not in circuit
+
+
+def test_deck_without_control_fails(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("* bench\nR1 a 0 1k\n.end\n")
+    with pytest.raises(acrun.RunError, match="no .control"):
+        acrun.bench_body(deck)
+
+
+def test_extracted_core_replaces_its_schematic(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt velin_core VDD VSS\n.ends velin_core\n")
+    includes = acrun.project_includes(netlist, ".")
+    assert not [line for line in includes if "velin_core.spice" in line]
+    assert [line for line in includes if "velin_ref.spice" in line]
+
+
+def test_missing_signoff_environment_exits_non_zero(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert acrun.main(["acrun", "stb"]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_unknown_bench_is_refused(capsys):
+    assert acrun.main(["acrun", "unknown"]) == 2

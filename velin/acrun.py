@@ -1,0 +1,212 @@
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from velin import measure, post
+from velin.rawfile import find_plot, read_raw
+
+# The AC and loop benches take a Newton operating point hinted on every node
+# by a settled start-up of the same circuit. An operating point from ngspice's
+# transient method (optran) has the right node voltages, but the AC analysis
+# that follows it gave a loop gain that a time-domain step into the loop does
+# not reproduce (see the design notes), so it is refused here.
+
+CELL_FILES = ("cells/velin_core.spice", "cells/velin_ref.spice")
+
+# A capacitor on GP holds even an unstable amplifier loop still through the
+# start-up. It changes no DC solution and is absent from the AC run.
+DAMPED = {"stb": [("gp", "vdd")], "psrr": [("gp_low", "vdd_low"), ("gp_high", "vdd_high")]}
+
+SETTLE_CONTROL = """\
+.options method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7
+.control
+set num_threads=1
+tran 200n 400u 398u
+write settle.raw all
+.endc
+"""
+
+# The settled start-up can still be a few millivolts from rest, on VREF in the
+# 0.45 V range at fast_hot and on the OTA's high-gain nodes, while every other
+# DC solution of the circuit lies tenths of a volt away.
+HINT_TOLERANCE_V = 0.05
+
+_SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+_CONTROL = re.compile(r"^\.control\b.*?^\.endc\b[^\n]*\n?", re.IGNORECASE | re.MULTILINE | re.DOTALL)
+_INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+_SIM_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|doanalyses: .*fail", re.IGNORECASE | re.MULTILINE)
+
+
+class RunError(RuntimeError):
+    pass
+
+
+# DECKS
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise RunError(f"{name} is not set; this bench runs under signoff")
+    return value
+
+
+def project_includes(netlist_path, root):
+    """The project's own levels above the listed cells, unless the netlist
+    already defines them (an extracted velin_core, for example)."""
+    with open(netlist_path) as handle:
+        defined = {name.lower() for name in _SUBCKT.findall(handle.read())}
+    lines = []
+    for relative in CELL_FILES:
+        path = os.path.join(root, relative)
+        with open(path) as handle:
+            names = {name.lower() for name in _SUBCKT.findall(handle.read())}
+        if not names <= defined:
+            lines.append(f".include {path}")
+    return lines
+
+
+def bench_body(deck_path):
+    """The bench deck without its title line, cell includes, control block and .end."""
+    with open(deck_path) as handle:
+        text = handle.read()
+    title, _, body = text.partition("\n")
+    if not title.startswith("*"):
+        raise RunError(f"{deck_path} has no title line")
+    control = _CONTROL.search(body)
+    if control is None:
+        raise RunError(f"{deck_path} has no .control block")
+    circuit = body[:control.start()]
+    circuit = _INCLUDE.sub(lambda match: "" if match.group(1) in CELL_FILES else match.group(0), circuit)
+    return title, circuit, control.group(0)
+
+
+def write_deck(path, title, includes, circuit, tail):
+    with open(path, "w") as handle:
+        handle.write("\n".join([title, *includes, circuit.strip(), tail.strip(), ".end", ""]))
+
+
+def run_ngspice(folder, deck):
+    log_path = os.path.join(folder, os.path.splitext(deck)[0] + ".log")
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL)
+    with open(log_path) as handle:
+        text = handle.read()
+    if result.returncode != 0:
+        raise RunError(f"ngspice on {deck} exited with {result.returncode}, see {log_path}")
+    error = _SIM_ERROR.search(text)
+    if error:
+        raise RunError(f"ngspice on {deck} reported '{error.group(0).strip()}', see {log_path}")
+    return text
+
+
+# HINTS
+
+def node_hints(settle_path):
+    """Every node voltage at the end of the settled start-up. Branch currents
+    and the models' internal nodes (names with #) carry no hint."""
+    plot = find_plot(read_raw(settle_path), "transient")
+    hints = {}
+    for name in plot.names[1:]:
+        lowered = name.lower()
+        if "#" in lowered or lowered.startswith("i("):
+            continue
+        node = lowered[2:-1] if lowered.startswith("v(") else lowered
+        hints[node] = float(plot.data[name].real[-1])
+    if not hints:
+        raise RunError(f"{settle_path} holds no node voltages")
+    return hints
+
+
+def write_nodeset(path, hints):
+    with open(path, "w") as handle:
+        for node, value in sorted(hints.items()):
+            handle.write(f".nodeset v({node})={value:.12g}\n")
+
+
+def check_against_hints(op_path, hints):
+    """The Newton point must be the settled start-up's point on every node."""
+    point = find_plot(read_raw(op_path), "operating point")
+    worst, worst_node = 0.0, None
+    for name in point.names:
+        lowered = name.lower()
+        node = lowered[2:-1] if lowered.startswith("v(") else lowered
+        if node in hints:
+            error = abs(float(point.data[name].real[0]) - hints[node])
+            if error > worst:
+                worst, worst_node = error, node
+    if worst > HINT_TOLERANCE_V:
+        raise post.NotStarted(f"operating point: v({worst_node}) is {worst * 1e3:.2f} mV away from the "
+                              "settled start-up, so Newton found another solution")
+    print(f"note: the Newton point lies within {worst * 1e3:.3g} mV of the settled start-up on every node "
+          f"(largest at {worst_node})")
+    return point
+
+
+# BENCHES
+
+def hinted_ac(bench):
+    """Settle, hint, then run the bench's own control block from a Newton point."""
+    root = os.getcwd()
+    folder = environment("SIGNOFF_DIR")
+    includes = [f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}"]
+    includes += project_includes(environment("SIGNOFF_NETLIST"), root)
+    title, circuit, control = bench_body(os.path.join(root, "benches", f"{bench}.sp"))
+
+    damping = "".join(f"CDAMP_{number} {gp} {vdd} 1n\n" for number, (gp, vdd) in enumerate(DAMPED[bench]))
+    write_deck(os.path.join(folder, "settle.sp"), title, includes, circuit + damping, SETTLE_CONTROL)
+    run_ngspice(folder, "settle.sp")
+    hints = node_hints(os.path.join(folder, "settle.raw"))
+    write_nodeset(os.path.join(folder, "nodeset.spice"), hints)
+
+    write_deck(os.path.join(folder, f"{bench}.sp"), title, includes, circuit + ".include nodeset.spice\n", control)
+    log = run_ngspice(folder, f"{bench}.sp")
+    if "Transient op started" in log:
+        raise RunError("ngspice fell back to a transient operating point")
+    return folder, hints
+
+
+def stb():
+    folder, hints = hinted_ac("stb")
+    point = check_against_hints(os.path.join(folder, "stb_op.raw"), hints)
+    post.check_started("operating point", float(post.r1_drop_of(point, "")[0]),
+                       float(point.vector("v(vref)").real[0]), post.corner_temp(), post.WINDOW_075)
+    plots = read_raw(os.path.join(folder, "stb.raw"))
+    for label, node, probe, first in (("pm_deg", "v(gpo)", "i(vprobe_gp)", 0),
+                                      ("ctat_pm_deg", "v(yo)", "i(vprobe_y)", 2)):
+        voltage_run = find_plot(plots, "ac", first)
+        current_run = find_plot(plots, "ac", first + 1)
+        loop_gain = measure.loop_gain_tian(voltage_run.vector(node), voltage_run.vector(probe),
+                                           current_run.vector(node), current_run.vector(probe))
+        if abs(loop_gain[0]) < 10:
+            raise ValueError(f"{label}: DC loop gain {abs(loop_gain[0]):.3g} is under 20 dB, loop not closed")
+        post.figure(label, measure.phase_margin_deg(voltage_run.scale, loop_gain))
+
+
+def psrr():
+    folder, hints = hinted_ac("psrr")
+    point = check_against_hints(os.path.join(folder, "psrr_op.raw"), hints)
+    temp = post.corner_temp()
+    plot = find_plot(read_raw(os.path.join(folder, "psrr.raw")), "ac")
+    worst = np.inf
+    for label, suffix, window in (("psrr_075_db", "low", post.WINDOW_075), ("psrr_045_db", "high", post.WINDOW_045)):
+        post.check_started(f"operating point, {label}", float(post.r1_drop_of(point, f"x{suffix}.")[0]),
+                           float(point.vector(f"v(vref_{suffix})").real[0]), temp, window)
+        value = measure.psrr_db(plot.scale, plot.vector(f"v(vref_{suffix})"), plot.vector(f"v(vdd_{suffix})"))
+        post.figure(label, value)
+        worst = min(worst, value)
+    post.figure("psrr_1k_db", worst)
+
+
+BENCHES = {function.__name__: function for function in (stb, psrr)}
+
+
+def main(argv):
+    return post.dispatch("velin.acrun", BENCHES, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

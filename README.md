@@ -25,14 +25,16 @@ All figures come from the schematic with estimated wire loads, in one run of `si
 | TC, box method, 0.45 V range | ≤ 100 ppm/°C | 37.1 | 23.5 | 53.3 | met, schematic only |
 | VREF spread, 30 seeds | sigma/mean ≤ 1.5 % at tt | 1.23 % | | | met |
 | Low-voltage deviation, 30 seeds, worst | ≤ 1 % at slow_cold | | 0.33 % | | met |
-| PSRR at 1 kHz | ≥ 40 dB | 39.0 dB | 30.8 dB | 47.0 dB | missed, pending |
-| Phase margin, amplifier loop | ≥ 50° | 62.1° | 66.0° | 63.9° | met, schematic only (see stb_operating_point in the pending list) |
+| PSRR at 1 kHz, worse range | ≥ 40 dB | 39.3 dB | 31.0 dB | 48.0 dB | missed, pending (*) |
+| Phase margin, amplifier loop | ≥ 50° | 54.1° | 54.3° | 56.8° | met, schematic only (*) |
 | Start-up, 1 % of final | ≤ 100 us | 43.8 us | 49.7 us | 43.5 us | met |
 | Supply current | ≤ 12 uA at tt | 8.36 uA | | | met |
 | RSEL settling to 0.1 % | ≤ 20 us (stretch) | 15.1 us | 15.7 us | 14.2 us | met |
 | Model against transistors | ≤ 1.5 mV | | | | not built |
 
-The project adds its own rows, all met in the same run: the ctat loop phase margin (86.6° or more), restart after GP is held at VSS, after EN toggles and after a supply dip to 0.9 V (46.6 us at most), and the same start-up and restarts with the A or B sink 5.5 % stronger (51.1 us at most), against 100 us. The PSRR row is missed and the Miller-capacitor fault is not caught yet; both stand in `signoff/pending` with the other open items, and CI prints that list. 
+(*) From `signoff sim signoff/velin.toml stb` and `... psrr` on the commit that carries this table, after both benches moved to a Newton operating point hinted by a settled start-up. The operating point that ngspice reaches by its transient method gave a loop gain that a time-domain step does not reproduce (Design notes, section "AC runs from a transient operating point").
+
+The project adds its own rows, all met in the same run: the ctat loop phase margin (86.5° or more), restart after GP is held at VSS, after EN toggles and after a supply dip to 0.9 V (46.6 us at most), and the same start-up and restarts with the A or B sink 5.5 % stronger (51.1 us at most), against 100 us. The PSRR row is missed and stands in `signoff/pending` with the other open items, and CI prints that list. Both planted faults are caught: the 1:7 Q2 array by vref_tt, and the Miller capacitor at a tenth by pm (-40.0°, -52.8° and -26.6°).
 
 ## Ports
 
@@ -63,7 +65,7 @@ make check    # installs the Python packages, runs the tests and signoff run
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per block, velin_core and velin_ref |
 | benches/ | ngspice testbenches: startup, line, tc, psrr, stb, rsel, restart, skew |
-| velin/ | raw-file reader, measurements and the post scripts of the benches |
+| velin/ | raw-file reader, measurements, the post scripts of the benches and the hinted AC runs of psrr and stb |
 | tests/ | pytest suite, its input decks in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review and design notes |
