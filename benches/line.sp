@@ -20,8 +20,8 @@ RLOAD vref 0 1meg
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vref) v(xdut.b) v(xdut.xcore.xptat.c)
+save v(vref) v(xdut.b) v(xdut.xcore.xptat.c) v(xdut.xcore.xptat_c)
 tran 20n 250u
-write line.raw v(vref) v(xdut.b) v(xdut.xcore.xptat.c)
+write line.raw
 .endc
 .end

@@ -19,8 +19,8 @@ RLOAD vref 0 1meg
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vref) v(xdut.b) v(xdut.xcore.xptat.c)
+save v(vref) v(xdut.b) v(xdut.xcore.xptat.c) v(xdut.xcore.xptat_c)
 tran 20n 140u
-write rsel.raw v(vref) v(xdut.b) v(xdut.xcore.xptat.c)
+write rsel.raw
 .endc
 .end

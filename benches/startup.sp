@@ -19,8 +19,8 @@ RLOAD vref 0 1meg
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vref) i(vsup) v(xdut.b) v(xdut.xcore.xptat.c)
+save v(vref) i(vsup) v(xdut.b) v(xdut.xcore.xptat.c) v(xdut.xcore.xptat_c)
 tran 20n 120u
-write startup.raw v(vref) i(vsup) v(xdut.b) v(xdut.xcore.xptat.c)
+write startup.raw
 .endc
 .end

@@ -9,19 +9,22 @@ RSUP sup vdd 10
 VEN en_drive 0 dc {vdd} pwl(0 0 10u {vdd})
 REN en_drive en 1k
 
-* TOP LEVEL WITH BOTH LOOPS CUT
-* velin_ref is placed here block by block, so that GP and the Y to YG join
-* can be opened by the probes.
+* TOP LEVEL WITH THE LOOPS CUT
+* velin_ref is placed here block by block, so that GP, CAS and the Y to YG
+* join can be opened by the probes.
 XCORE vdd 0 gpo gc a b yo yg isnk ibias vref 0 velin_core
-XMIR gp gc a b yo sns ibias isnk vref vdd mirror
-XSU en gp gc yo sns isnk vdd 0 startup
-XWIRE vdd 0 gp gc a b yo isnk ibias sns vref velin_wires
+XMIR gp gc cas db a b yo sns ibias isnk vref vdd 0 mirror
+XSRV db vref caso ibias vdd 0 servo
+XSU en gp gc cas yo sns isnk vdd 0 startup
+XWIRE vdd 0 gp gc cas a b yo isnk ibias sns vref velin_wires
 
 * PROBES
 Vprobe_gp gpo gp dc 0 ac 1
 Iprobe_gp 0 gpo dc 0 ac 0
 Vprobe_y yo yg dc 0 ac 0
 Iprobe_y 0 yo dc 0 ac 0
+Vprobe_cas caso cas dc 0 ac 0
+Iprobe_cas 0 caso dc 0 ac 0
 
 * LOAD
 CLOAD vref 0 10p
@@ -51,5 +54,14 @@ alter vprobe_y acmag=0
 alter iprobe_y acmag=1
 ac dec 20 10 1g
 write stb.raw v(yo) i(vprobe_y)
+
+alter iprobe_y acmag=0
+alter vprobe_cas acmag=1
+ac dec 20 10 1g
+write stb.raw v(caso) i(vprobe_cas)
+alter vprobe_cas acmag=0
+alter iprobe_cas acmag=1
+ac dec 20 10 1g
+write stb.raw v(caso) i(vprobe_cas)
 .endc
 .end

@@ -28,12 +28,12 @@ set num_threads=1
 * Each temperature point is a start-up from the ramp, because the DC
 * solver fails or stops short of the solution with RSEL high. At ff and
 * -20 C VREF still creeps after 100 us, so each run lasts 300 us.
-save v(vref_low) v(xdut_low.b) v(xdut_low.xcore.xptat.c) v(vref_high) v(xdut_high.b) v(xdut_high.xcore.xptat.c)
+save v(vref_low) v(xdut_low.b) v(xdut_low.xcore.xptat.c) v(xdut_low.xcore.xptat_c) v(vref_high) v(xdut_high.b) v(xdut_high.xcore.xptat.c) v(xdut_high.xcore.xptat_c)
 foreach temp_c -20 1 22 43 64 85
   option temp=$temp_c
   tran 50n 300u
   set curplottitle = "temp $temp_c"
-  write tc.raw v(vref_low) v(xdut_low.b) v(xdut_low.xcore.xptat.c) v(vref_high) v(xdut_high.b) v(xdut_high.xcore.xptat.c)
+  write tc.raw
   set appendwrite
 end
 .endc

@@ -17,20 +17,29 @@ XM3 N1 N1 VDD VDD sg13_lv_pmos w=4u l=8u ng=1
 XM4 OUT1 N1 VDD VDD sg13_lv_pmos w=4u l=8u ng=1
 
 * SECOND STAGE
-* Four copies of the load device and two of the bias device, so the
+* Eight copies of the load device and four of the bias device, so the
 * stage runs at the load's current density and leaves no systematic offset.
+* The current is twice the first cut's, because the 16/8 um GP units put
+* about 9 pF on OUT and the second pole had fallen near the crossover.
 XM6_1 OUT OUT1 VDD VDD sg13_lv_pmos w=4u l=8u ng=1
 XM6_2 OUT OUT1 VDD VDD sg13_lv_pmos w=4u l=8u ng=1
 XM6_3 OUT OUT1 VDD VDD sg13_lv_pmos w=4u l=8u ng=1
 XM6_4 OUT OUT1 VDD VDD sg13_lv_pmos w=4u l=8u ng=1
+XM6_5 OUT OUT1 VDD VDD sg13_lv_pmos w=4u l=8u ng=1
+XM6_6 OUT OUT1 VDD VDD sg13_lv_pmos w=4u l=8u ng=1
+XM6_7 OUT OUT1 VDD VDD sg13_lv_pmos w=4u l=8u ng=1
+XM6_8 OUT OUT1 VDD VDD sg13_lv_pmos w=4u l=8u ng=1
 XM7_1 OUT IBIAS VSS VSS sg13_lv_nmos w=2u l=8u ng=1
 XM7_2 OUT IBIAS VSS VSS sg13_lv_nmos w=2u l=8u ng=1
+XM7_3 OUT IBIAS VSS VSS sg13_lv_nmos w=2u l=8u ng=1
+XM7_4 OUT IBIAS VSS VSS sg13_lv_nmos w=2u l=8u ng=1
 
 * COMPENSATION
-XCC OUT CZ cap_cmim w=40u l=40u
+* Rz of 78 kOhm puts the zero near the GP pole. With the first cut's
+* 156 kOhm and this Cc, the zero fell to 150 kHz at slow_cold and the loop
+* gain flattened out past its crossover.
+XCC OUT CZ cap_cmim w=70u l=70u
 XRZ_1 CZ RZ_1 VSS rppd w=1u l=150u b=0
-XRZ_2 RZ_1 RZ_2 VSS rppd w=1u l=150u b=0
-XRZ_3 RZ_2 RZ_3 VSS rppd w=1u l=150u b=0
-XRZ_4 RZ_3 OUT1 VSS rppd w=1u l=150u b=0
+XRZ_2 RZ_1 OUT1 VSS rppd w=1u l=150u b=0
 
 .ends ota

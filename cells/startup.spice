@@ -1,5 +1,5 @@
 * startup: GP injector released by the PTAT share of the sense current
-.subckt startup EN GP GC Y SNS ISNK VDD VSS
+.subckt startup EN GP GC CAS Y SNS ISNK VDD VSS
 
 * EN INVERTER
 XIP ENB EN VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
@@ -9,6 +9,7 @@ XIN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1
 XPUGP GP EN VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
 XPUGC GC EN VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
 XPDY Y ENB VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+XPDC CAS ENB VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 
 * SENSE
 * A copy of the CTAT sink takes I_C out of a full GP unit, so only I_P
@@ -35,5 +36,10 @@ XCK KICK VSS cap_cmim w=52u l=52u
 * Strong enough to pull GP against the OTA's second stage when the input
 * pair has lost its bias.
 XINJ GP KICK VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
+
+* CASCODE GATE
+* Held low while the injector is on, because the servo has no bias before
+* I_C flows and CAS high would cut the core units off.
+XKC CAS KICK VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
 
 .ends startup

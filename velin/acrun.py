@@ -21,10 +21,10 @@ CELL_FILES = ("cells/velin_core.spice", "cells/velin_ref.spice")
 DAMPED = {"stb": [("gp", "vdd")], "psrr": [("gp_low", "vdd_low"), ("gp_high", "vdd_high")]}
 
 SETTLE_CONTROL = """\
-.options method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
-tran 200n 400u 398u
+tran 200n 800u 798u
 write settle.raw all
 .endc
 """
@@ -37,6 +37,8 @@ HINT_TOLERANCE_V = 0.05
 _SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 _CONTROL = re.compile(r"^\.control\b.*?^\.endc\b[^\n]*\n?", re.IGNORECASE | re.MULTILINE | re.DOTALL)
 _INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+_DC_BEFORE_PWL = re.compile(r"\bdc\s+\S+\s+(?=(ac\s+\S+\s+)?pwl\()", re.IGNORECASE)
+_OPTIONS = re.compile(r"^\.options?\b.*\n", re.IGNORECASE | re.MULTILINE)
 _SIM_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|doanalyses: .*fail", re.IGNORECASE | re.MULTILINE)
 
 
@@ -148,25 +150,38 @@ def check_against_hints(op_path, hints):
 
 # BENCHES
 
-def hinted_ac(bench):
-    """Settle, hint, then run the bench's own control block from a Newton point."""
-    root = os.getcwd()
-    folder = environment("SIGNOFF_DIR")
+def signoff_includes():
     includes = [f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}"]
-    includes += project_includes(environment("SIGNOFF_NETLIST"), root)
-    title, circuit, control = bench_body(os.path.join(root, "benches", f"{bench}.sp"))
+    return includes + project_includes(environment("SIGNOFF_NETLIST"), os.getcwd())
 
-    damping = "".join(f"CDAMP_{number} {gp} {vdd} 1n\n" for number, (gp, vdd) in enumerate(DAMPED[bench]))
-    write_deck(os.path.join(folder, "settle.sp"), title, includes, circuit + damping, SETTLE_CONTROL)
+
+def run_hinted(name, title, circuit, control, damped):
+    """Settle the circuit with GP damped, hint every node, then run control
+    from the Newton point. damped lists the (GP, VDD) node pairs."""
+    folder = environment("SIGNOFF_DIR")
+    includes = signoff_includes()
+
+    # The settle starts from the ramps, with its own options. With a DC value
+    # on a source, ngspice would take its first operating point at full
+    # supply, where the extracted core's self-heating bipolars gave NaN.
+    ramped = _OPTIONS.sub("", _DC_BEFORE_PWL.sub("", circuit))
+    damping = "".join(f"CDAMP_{number} {gp} {vdd} 1n\n" for number, (gp, vdd) in enumerate(damped))
+    write_deck(os.path.join(folder, "settle.sp"), title, includes, ramped + damping, SETTLE_CONTROL)
     run_ngspice(folder, "settle.sp")
     hints = node_hints(os.path.join(folder, "settle.raw"))
     write_nodeset(os.path.join(folder, "nodeset.spice"), hints)
 
-    write_deck(os.path.join(folder, f"{bench}.sp"), title, includes, circuit + ".include nodeset.spice\n", control)
-    log = run_ngspice(folder, f"{bench}.sp")
+    write_deck(os.path.join(folder, f"{name}.sp"), title, includes, circuit + ".include nodeset.spice\n", control)
+    log = run_ngspice(folder, f"{name}.sp")
     if "Transient op started" in log:
         raise RunError("ngspice fell back to a transient operating point")
     return folder, hints
+
+
+def hinted_ac(bench):
+    """The bench deck's own control block, run from a hinted Newton point."""
+    title, circuit, control = bench_body(os.path.join(os.getcwd(), "benches", f"{bench}.sp"))
+    return run_hinted(bench, title, circuit, control, DAMPED[bench])
 
 
 def stb():
@@ -176,7 +191,8 @@ def stb():
                        float(point.vector("v(vref)").real[0]), post.corner_temp(), post.WINDOW_075)
     plots = read_raw(os.path.join(folder, "stb.raw"))
     for label, node, probe, first in (("pm_deg", "v(gpo)", "i(vprobe_gp)", 0),
-                                      ("ctat_pm_deg", "v(yo)", "i(vprobe_y)", 2)):
+                                      ("ctat_pm_deg", "v(yo)", "i(vprobe_y)", 2),
+                                      ("servo_pm_deg", "v(caso)", "i(vprobe_cas)", 4)):
         voltage_run = find_plot(plots, "ac", first)
         current_run = find_plot(plots, "ac", first + 1)
         loop_gain = measure.loop_gain_tian(voltage_run.vector(node), voltage_run.vector(probe),

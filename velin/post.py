@@ -71,8 +71,12 @@ def value_at(t, v, when):
 
 
 def r1_drop_of(plot, prefix):
-    """The voltage across R1, B to C, of the instance under prefix."""
-    return (plot.vector(f"v({prefix}b)").real - plot.vector(f"v({prefix}xcore.xptat.c)").real)
+    """The voltage across R1, B to C, of the instance under prefix. C is
+    xcore.xptat.c in the schematic and xcore.xptat_c in the extracted core."""
+    for name in (f"v({prefix}xcore.xptat.c)", f"v({prefix}xcore.xptat_c)"):
+        if name in plot:
+            return plot.vector(f"v({prefix}b)").real - plot.vector(name).real
+    raise KeyError(f"neither xptat.c nor xptat_c under {prefix!r} in plot {plot.plotname!r}")
 
 
 def tran(path):
@@ -155,7 +159,7 @@ def restart():
     r1_drop = r1_drop_of(plot, "")
     temp = corner_temp()
     events = (("restart_gp_us", 30e-6, 150e-6), ("restart_en_us", 180e-6, 300e-6),
-              ("restart_dip_us", 320e-6, 440e-6))
+              ("restart_dip_us", 320e-6, 440e-6), ("restart_cas_us", 460e-6, 580e-6))
     for label, start, stop in events:
         check_started(f"{label} end", value_at(t, r1_drop, stop), value_at(t, vref, stop), temp, WINDOW_075)
         keep = t <= stop + 1e-12
@@ -166,7 +170,7 @@ def skew():
     plot, t = tran(run_file("skew.raw"))
     temp = corner_temp()
     events = (("start-up", 0.0, 120e-6), ("GP release", 140e-6, 230e-6),
-              ("EN restart", 250e-6, 340e-6), ("supply dip", 340e-6, 450e-6))
+              ("EN restart", 250e-6, 340e-6), ("supply dip", 340e-6, 450e-6), ("CAS release", 470e-6, 570e-6))
     for label, suffix in (("skew_a_us", "a"), ("skew_b_us", "b")):
         vref = plot.vector(f"v(vref_{suffix})").real
         r1_drop = r1_drop_of(plot, f"xdut_{suffix}.")

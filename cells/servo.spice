@@ -1,0 +1,36 @@
+* servo: holds the core units' drains at VREF through the cascode gate CAS
+.subckt servo SENSE REF CAS IBIAS VDD VSS
+
+* BIAS
+XMT TAIL IBIAS VSS VSS sg13_lv_nmos w=1u l=8u ng=1
+
+* INPUT PAIR
+* SENSE on the diode side, so that SENSE above REF pulls CAS down. 64 um2
+* keeps the offset near 1 mV, which costs under 1 mV/V of supply rejection.
+XM1 N1 SENSE TAIL VSS sg13_lv_nmos w=8u l=8u ng=1
+XM2 OUT1 REF TAIL VSS sg13_lv_nmos w=8u l=8u ng=1
+
+* LOAD
+XM3 N1 N1 VDD VDD sg13_lv_pmos w=2u l=8u ng=1
+XM4 OUT1 N1 VDD VDD sg13_lv_pmos w=2u l=8u ng=1
+
+* SECOND STAGE
+* CAS must swing from under 0.3 V, where the cascodes hold the drains at
+* VREF, down to VSS in the 0.45 V range, which a single stage with an NMOS
+* pair cannot reach.
+XM6_1 CAS OUT1 VDD VDD sg13_lv_pmos w=2u l=8u ng=1
+XM6_2 CAS OUT1 VDD VDD sg13_lv_pmos w=2u l=8u ng=1
+XM7 CAS IBIAS VSS VSS sg13_lv_nmos w=1u l=8u ng=1
+
+* COMPENSATION
+XCC CAS CZ cap_cmim w=36u l=36u
+XRZ_1 CZ RZ_1 VSS rppd w=1u l=150u b=0
+XRZ_2 RZ_1 RZ_2 VSS rppd w=1u l=150u b=0
+XRZ_3 RZ_2 RZ_3 VSS rppd w=1u l=150u b=0
+XRZ_4 RZ_3 RZ_4 VSS rppd w=1u l=150u b=0
+XRZ_5 RZ_4 RZ_5 VSS rppd w=1u l=150u b=0
+XRZ_6 RZ_5 RZ_6 VSS rppd w=1u l=150u b=0
+XRZ_7 RZ_6 RZ_7 VSS rppd w=1u l=150u b=0
+XRZ_8 RZ_7 OUT1 VSS rppd w=1u l=150u b=0
+
+.ends servo
