@@ -1,7 +1,9 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/velin.toml
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup sim test signoff check clean
+.PHONY: all setup sim test signoff check gds png rules clean
 
 all: test
 
@@ -21,5 +23,44 @@ signoff:
 
 check: test signoff
 
+# Drawn core, from the kit's PCells
+gds:
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/velin_core.py
+
+# Picture of the drawn core for doc/
+png:
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd png=doc/velin_core_layout.png -r layout/velin_core.py
+
+# LU.b and wide-line spacing on the drawn core
+rules:
+	$(KLAYOUT_PYTHON) layout/rules.py build/gds/velin_core.gds velin_core
+
 clean:
 	rm -rf build .pytest_cache
+
+# OUTSIDE CI
+# Diagnostic and corner runs, started by hand and never from check
+SWEEPS := sweeps/velin_sweeps.toml
+CROSSINGS := sweeps/velin_crossings_all.toml
+
+.PHONY: decompose step crossings mismatch
+
+# PSRR at 1 kHz split by device group
+decompose:
+	signoff sim $(SWEEPS) decompose
+
+# Amplifier loop step, transient against the AC prediction
+step:
+	signoff sim $(SWEEPS) step
+
+# Specification rows at the crossings of the supply, process and temperature ranges
+crossings:
+	signoff run $(CROSSINGS)
+
+# 300 mismatch samples of start-up at tt and of low-voltage operation at slow_cold
+mismatch:
+	mkdir -p build/mismatch
+	set -o pipefail; signoff sim $(CONFIG) startup --corner tt --samples 300 2>&1 | tee build/mismatch/startup_tt.log
+	cp build/signoff/velin.sim.startup/spec/values.csv build/mismatch/startup_tt.csv
+	set -o pipefail; signoff sim $(CONFIG) line --corner slow_cold --samples 300 2>&1 | tee build/mismatch/line_slow_cold.log
+	cp build/signoff/velin.sim.line/spec/values.csv build/mismatch/line_slow_cold.csv
