@@ -68,3 +68,30 @@ def test_missing_signoff_environment_exits_non_zero(monkeypatch, capsys):
 
 def test_unknown_bench_is_refused(capsys):
     assert acrun.main(["acrun", "unknown"]) == 2
+
+
+def test_shorted_dummies_are_left_out_of_the_newton_netlist(tmp_path):
+    path = tmp_path / "cells_newton.spice"
+    left_out = acrun.write_newton_netlist("tests/cases/shorted_dummies.spice", path)
+    assert left_out == ["X2", "X3"]
+    active = [line.split()[0] for line in path.read_text().splitlines()
+              if line and not line.startswith("*") and not line.startswith("+") and line.startswith("X")]
+    assert active == ["X0", "X1", "X4", "X5"]
+    assert "+ VSS npn13g2" not in [line for line in path.read_text().splitlines() if not line.startswith("*")]
+
+
+def test_netlist_without_shorted_devices_is_copied_whole(tmp_path):
+    source = tmp_path / "cells.spice"
+    source.write_text(".subckt core A VSS\nX0 A A VSS VSS npn13g2 nx=1\n.ends core\n")
+    path = tmp_path / "cells_newton.spice"
+    assert acrun.write_newton_netlist(source, path) == []
+    assert "X0 A A VSS VSS npn13g2 nx=1" in path.read_text().splitlines()
+
+
+def test_floating_nets_are_those_with_only_capacitors_and_a_tie():
+    assert acrun.floating_nets("tests/cases/floating_nets.spice") == {"f1", "f2"}
+
+
+def test_floating_nets_leave_the_comparison_by_their_last_name():
+    hints = {"xcore.f1": 0.3, "xcore.n1": 0.5, "xf1.n1": 0.2, "vref": 0.75}
+    assert acrun.without_floating(hints, {"f1"}) == {"xcore.n1": 0.5, "xf1.n1": 0.2, "vref": 0.75}

@@ -150,9 +150,104 @@ def check_against_hints(op_path, hints):
 
 # BENCHES
 
-def signoff_includes():
-    includes = [f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}"]
+def signoff_includes(netlist=None):
+    netlist = netlist or environment("SIGNOFF_NETLIST")
+    includes = [f".include {environment('SIGNOFF_HEADER')}", f".include {netlist}"]
     return includes + project_includes(environment("SIGNOFF_NETLIST"), os.getcwd())
+
+
+# The kit's npn13G2 that sits with every terminal on one net (a dummy of the
+# drawn array, shorted to VSS) stops ngspice's Newton iteration: an npn13G2
+# near zero bias needs gmin stepping or a transient to find its point, even
+# with selft=0 (see the design notes). Such a device has no voltage across
+# any of its junctions, so it carries no current in the operating point and
+# no signal in an AC run; its capacitance to its neighbours is in the
+# extracted wire capacitance. The Newton and AC deck leaves these devices out
+# and names each one; the settle, and every transient bench, keep them.
+SHORTED_DEVICE_MODELS = ("npn13g2",)
+
+
+def shorted_devices(lines):
+    """Indexes of instance lines (with their continuations) of a model in
+    SHORTED_DEVICE_MODELS whose terminals are all one net."""
+    dropped = []
+    for index, line in enumerate(lines):
+        tokens = line.split()
+        if not tokens or not tokens[0].lower().startswith("x"):
+            continue
+        span = [index]
+        while span[-1] + 1 < len(lines) and lines[span[-1] + 1].lstrip().startswith("+"):
+            span.append(span[-1] + 1)
+        for following in span[1:]:
+            tokens += lines[following].lstrip()[1:].split()
+        positional = [token for token in tokens[1:] if "=" not in token]
+        if len(positional) < 3 or positional[-1].lower() not in SHORTED_DEVICE_MODELS:
+            continue
+        if len({node.lower() for node in positional[:-1]}) == 1:
+            dropped.extend(span)
+    return dropped
+
+
+# A net that the extraction found with no device on it (a piece of metal or
+# poly that connects nothing) is tied to ground by a very large resistor so
+# that the matrix is not singular. Its DC voltage is then set by that
+# resistor, and in a transient by its coupling capacitance, so the two need
+# not agree; such nets are left out of the comparison with the hints.
+FLOATING_TIE_OHM = 1e12
+
+
+def _value(token):
+    try:
+        return float(token)
+    except ValueError:
+        return None
+
+
+def floating_nets(netlist_path):
+    """Nets that carry only capacitors and one resistor of FLOATING_TIE_OHM
+    or more, lower case."""
+    elements = {}
+    ties = set()
+    with open(netlist_path) as handle:
+        for line in handle:
+            tokens = line.split()
+            if not tokens or tokens[0][0] in "*.+":
+                continue
+            kind = tokens[0][0].lower()
+            positional = [token for token in tokens[1:] if "=" not in token]
+            if kind in "rc" and len(positional) >= 3:
+                nodes = positional[:2]
+                value = _value(positional[2])
+                if kind == "r" and value is not None and value >= FLOATING_TIE_OHM:
+                    ties.update(node.lower() for node in nodes)
+                    kind = "tie"
+            else:
+                nodes = positional[:-1] if kind == "x" else positional
+            for node in nodes:
+                elements.setdefault(node.lower(), set()).add(kind)
+    return {net for net in ties if elements.get(net, set()) <= {"c", "tie"} and net != "0"}
+
+
+def without_floating(hints, nets):
+    """hints without the nodes whose last name is one of nets."""
+    kept = {node: value for node, value in hints.items() if node.rsplit(".", 1)[-1] not in nets}
+    if len(kept) < len(hints):
+        print(f"note: {len(hints) - len(kept)} floating nets of the extraction are left out of the "
+              "comparison with the hints")
+    return kept
+
+
+def write_newton_netlist(source, path):
+    """A copy of source without its shorted devices; returns their names."""
+    with open(source) as handle:
+        lines = handle.read().splitlines()
+    dropped = set(shorted_devices(lines))
+    with open(path, "w") as handle:
+        handle.write(f"* {os.path.basename(source)} for the Newton and AC run, written by velin.acrun:\n")
+        handle.write(f"* {sum(1 for i in dropped if not lines[i].lstrip().startswith('+'))} shorted devices left out\n")
+        for index, line in enumerate(lines):
+            handle.write(("* shorted: " + line if index in dropped else line) + "\n")
+    return [lines[i].split()[0] for i in sorted(dropped) if not lines[i].lstrip().startswith("+")]
 
 
 def run_hinted(name, title, circuit, control, damped):
@@ -171,11 +266,17 @@ def run_hinted(name, title, circuit, control, damped):
     hints = node_hints(os.path.join(folder, "settle.raw"))
     write_nodeset(os.path.join(folder, "nodeset.spice"), hints)
 
-    write_deck(os.path.join(folder, f"{name}.sp"), title, includes, circuit + ".include nodeset.spice\n", control)
+    newton_netlist = os.path.join(folder, "cells_newton.spice")
+    left_out = write_newton_netlist(environment("SIGNOFF_NETLIST"), newton_netlist)
+    if left_out:
+        print(f"note: the Newton and AC run leaves out {len(left_out)} devices with every terminal on one net "
+              f"({', '.join(left_out[:3])}{', ...' if len(left_out) > 3 else ''}); the settle keeps them")
+    write_deck(os.path.join(folder, f"{name}.sp"), title, signoff_includes(newton_netlist),
+               circuit + ".include nodeset.spice\n", control)
     log = run_ngspice(folder, f"{name}.sp")
     if "Transient op started" in log:
         raise RunError("ngspice fell back to a transient operating point")
-    return folder, hints
+    return folder, without_floating(hints, floating_nets(environment("SIGNOFF_NETLIST")))
 
 
 def hinted_ac(bench):
