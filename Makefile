@@ -11,19 +11,19 @@ setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
 # Start-up bench at tt, the main simulation
-sim: setup
+sim: setup gds
 	signoff sim $(CONFIG) startup --corner tt
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/, whole
-signoff:
+signoff: gds
 	set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config; done
 
 check: test signoff
 
-# Drawn core, from the kit's PCells
+# Drawn core, from the kit's PCells; velin_ref's sign-off simulates its extraction
 gds:
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/velin_core.py
 

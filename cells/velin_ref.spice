@@ -8,17 +8,13 @@ XWIRE VDD VSS GP GC CAS A B Y ISNK IBIAS SNS VREF velin_wires
 .ends velin_ref
 
 * WIRE LOAD ESTIMATES
-* Nets between blocks, before layout. They sit at this level so that the
-* drawn core's LVS never sees them. GP is loaded towards VDD.
+* Nets of the blocks not drawn yet. They sit at this level so that the drawn
+* core's LVS never sees them. The nets of velin_core (GP, GC, A, B, Y, ISNK,
+* IBIAS, VREF) lost their estimates when the core was drawn: its extraction
+* carries their capacitance, and their gate loads (pF on GP) dwarf the
+* 15 to 40 fF that the estimates gave. The subcircuit keeps every net as a
+* port, so the benches that place the blocks one by one need no change.
 .subckt velin_wires VDD VSS GP GC CAS A B Y ISNK IBIAS SNS VREF
-XCGP GP VDD cparasitic c=40f
-XCGC GC VDD cparasitic c=20f
 XCCAS CAS VSS cparasitic c=20f
-XCA A VSS cparasitic c=20f
-XCB B VSS cparasitic c=20f
-XCY Y VSS cparasitic c=15f
-XCISNK ISNK VSS cparasitic c=15f
-XCIBIAS IBIAS VSS cparasitic c=15f
 XCSNS SNS VSS cparasitic c=10f
-XCVREF VREF VSS cparasitic c=30f
 .ends velin_wires
