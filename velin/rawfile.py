@@ -2,6 +2,7 @@ import re
 from dataclasses import dataclass, field
 
 import numpy as np
+from spicelib import RawRead, SpiceReadException
 
 
 class RawFileError(ValueError):
@@ -50,34 +51,26 @@ class Plot:
 
 
 _PLOT_PREFIX = re.compile(r"^v\((\w+)\.(.+)\)$")
-_DATA_MARKER = re.compile(rb"^(Binary|Values):[ \t]*\r?\n", re.MULTILINE)
+_DATA_MARKER = re.compile(rb"^(binary|values):\r?\n", re.MULTILINE | re.IGNORECASE)
+_BINARY_MARKER = re.compile(rb"^binary:\r?\n", re.MULTILINE | re.IGNORECASE)
+_TRUNCATION = ("end of file encountered too early", "not enough data")
 
 
 def read_raw(path):
     """Read every plot of an ngspice raw file (binary or ASCII).
 
     Raises RawFileError for a missing or unreadable file, a header that does
-    not parse, a plot with no points, or fewer data than the header promises.
+    not parse, a plot with no points, or data that disagree with the header.
     """
+    blob = _load(path)
     try:
-        with open(path, "rb") as handle:
-            blob = handle.read()
-    except OSError as error:
-        raise RawFileError(f"{path}: cannot read raw file ({error.strerror})") from error
-
-    plots = []
-    offset = 0
-    while offset < len(blob):
-        if not blob[offset:offset + 6] == b"Title:":
-            if plots:
-                raise RawFileError(f"{path}: unexpected bytes after plot {len(plots)} at offset {offset}")
-            raise RawFileError(f"{path}: not a raw file (no 'Title:' at start)")
-        plot, offset = _read_plot(path, blob, offset, len(plots) + 1)
-        plots.append(plot)
-        offset = _skip_blank(blob, offset)
-    if not plots:
-        raise RawFileError(f"{path}: empty raw file")
-    return plots
+        raw = RawRead(path, traces_to_read=None, dialect="ngspice", verbose=False)
+        _check_plots(path, blob, raw.plots)
+        return [_convert(plot) for plot in raw.plots]
+    except RawFileError:
+        raise
+    except (SpiceReadException, ValueError, LookupError) as error:
+        raise RawFileError(f"{path}: {_describe(error)}") from error
 
 
 def find_plot(plots, plotname_prefix, index=0):
@@ -103,140 +96,114 @@ def _skip_blank(blob, offset):
     return offset
 
 
-# HEADER
+# CHECKS BESIDE SPICELIB
+# RawRead passes over some damage without a word: a plot whose header runs to the
+# end of the file, a tail of 20 bytes or less, a last ASCII value cut short, header
+# lines without a colon, and a next plot read from wherever a wrong point count
+# left it. These checks refuse such files.
 
-def _read_plot(path, blob, start, number):
-    marker = _DATA_MARKER.search(blob, start)
+def _load(path):
+    try:
+        with open(path, "rb") as handle:
+            blob = handle.read()
+    except OSError as error:
+        raise RawFileError(f"{path}: cannot read raw file ({error.strerror})") from error
+
+    if not blob:
+        raise RawFileError(f"{path}: empty raw file")
+    if not blob.startswith(b"Title:"):
+        raise RawFileError(f"{path}: not a raw file (no 'Title:' at start)")
+    marker = _DATA_MARKER.search(blob)
     if marker is None:
-        raise RawFileError(f"{path}: plot {number} has no 'Binary:' or 'Values:' line")
-    where = f"{path}: plot {number}"
-    header = _parse_header(where, blob[start:marker.start()].decode("latin-1"))
-    if marker.group(1) == b"Binary":
-        data, end = _read_binary(where, blob, marker.end(), header)
-    else:
-        data, end = _read_ascii(where, blob, marker.end(), header)
-    plot = Plot(
-        title=header["title"],
-        plotname=header["plotname"],
-        flags=header["flags"],
-        names=header["names"],
-        types=header["types"],
-        data=dict(zip(header["names"], data)),
-        npoints=header["npoints"],
-    )
-    return plot, end
+        raise RawFileError(f"{path}: plot 1 has no 'Binary:' or 'Values:' line")
+    _check_header_lines(f"{path}: plot 1", blob[:marker.start()].decode("latin-1").splitlines())
+
+    # A cut in the last value of an ASCII file leaves a number that still parses.
+    if not _BINARY_MARKER.search(blob) and not blob.endswith(b"\n"):
+        number = blob.count(b"\nTitle:") + 1
+        raise RawFileError(f"{path}: plot {number}: truncated, the last line has no newline")
+    return blob
 
 
-def _parse_header(where, text):
-    fields = {}
-    names, types = [], []
-    in_variables = False
-    for line in text.splitlines():
+def _check_header_lines(where, lines):
+    for line in lines[1:]:
         if not line.strip():
             continue
-        if in_variables and line[0] in " \t":
-            parts = line.split()
-            if len(parts) < 3 or parts[0] != str(len(names)):
-                raise RawFileError(f"{where}: bad variable line {line!r}")
-            names.append(parts[1])
-            types.append(parts[2])
-            continue
-        key, colon, value = line.partition(":")
+        key, colon, _ = line.partition(":")
         if not colon:
             raise RawFileError(f"{where}: bad header line {line!r}")
-        key = key.strip().lower()
-        in_variables = key == "variables"
-        if in_variables and value.strip():
-            raise RawFileError(f"{where}: variables must start on the line after 'Variables:'")
-        fields[key] = value.strip()
-
-    for key in ("title", "plotname", "flags", "no. variables", "no. points"):
-        if key not in fields:
-            raise RawFileError(f"{where}: header has no '{key}' line")
-    try:
-        nvars = int(fields["no. variables"])
-        npoints = int(fields["no. points"])
-    except ValueError as error:
-        raise RawFileError(f"{where}: bad count in header ({error})") from error
-    flags = tuple(fields["flags"].lower().split())
-    if ("real" in flags) == ("complex" in flags):
-        raise RawFileError(f"{where}: flags {fields['flags']!r} are neither real nor complex")
-    if nvars < 1 or len(names) != nvars:
-        raise RawFileError(f"{where}: header lists {len(names)} variables, 'No. Variables' says {nvars}")
-    if npoints < 1:
-        raise RawFileError(f"{where}: plot {fields['plotname']!r} has {npoints} points")
-    if len({name.lower() for name in names}) != nvars:
-        raise RawFileError(f"{where}: duplicate variable names")
-    return {
-        "title": fields["title"],
-        "plotname": fields["plotname"],
-        "flags": flags,
-        "names": names,
-        "types": types,
-        "nvars": nvars,
-        "npoints": npoints,
-    }
+        if key.strip().lower() == "variables":
+            return
 
 
-# DATA
+def _check_plots(path, blob, plots):
+    offset = 0
+    for number, plot in enumerate(plots, 1):
+        where = f"{path}: plot {number}"
+        if not (blob.startswith(b"Title:", offset) and plot.header[0].startswith("Title:")):
+            raise RawFileError(
+                f"{where} does not start where plot {number - 1} ends, "
+                f"so plot {number - 1} holds more or fewer points than its header says")
+        _check_header_lines(where, plot.header)
+        names = plot.get_trace_names()
+        if len(names) != plot.nVariables:
+            raise RawFileError(f"{where}: header lists {len(names)} variables, 'No. Variables' says {plot.nVariables}")
+        if len({name.lower() for name in names}) != len(names):
+            raise RawFileError(f"{where}: duplicate variable names")
 
-def _read_binary(where, blob, start, header):
-    nvars, npoints = header["nvars"], header["npoints"]
-    complex_data = "complex" in header["flags"]
-    width = 16 if complex_data else 8
-    end = start + nvars * npoints * width
-    if end > len(blob):
-        raise RawFileError(
-            f"{where}: truncated, {len(blob) - start} data bytes of {end - start} "
-            f"({npoints} points x {nvars} variables)")
-    values = np.frombuffer(blob, dtype="<f8", count=(end - start) // 8, offset=start)
-    if complex_data:
-        values = values[0::2] + 1j * values[1::2]
-    table = values.reshape(npoints, nvars)
-    return [table[:, column].copy() for column in range(nvars)], end
-
-
-def _read_ascii(where, blob, start, header):
-    nvars, npoints = header["nvars"], header["npoints"]
-    complex_data = "complex" in header["flags"]
-    wanted = nvars * npoints
-    values = []
-    offset = start
-    point_start = True
-    while len(values) < wanted:
-        newline = blob.find(b"\n", offset)
-        # A last value without its newline may have lost digits in a cut, so treat it as truncated.
-        if newline < 0:
-            break
-        line = blob[offset:newline].decode("latin-1").strip()
-        offset = newline + 1
-        if not line:
-            continue
-        parts = line.split()
-        if point_start:
-            if len(parts) != 2 or parts[0] != str(len(values) // nvars):
-                raise RawFileError(f"{where}: expected point {len(values) // nvars}, got {line!r}")
-            token = parts[1]
+        data_start = _DATA_MARKER.search(blob, offset).end()
+        if plot.raw_type == "binary:":
+            width = 16 if "complex" in _flags(plot) else 8
+            end = data_start + plot.nVariables * plot.nPoints * width
+            if end > len(blob):
+                raise RawFileError(
+                    f"{where}: truncated, {len(blob) - data_start} data bytes of {end - data_start} "
+                    f"({plot.nPoints} points x {plot.nVariables} variables)")
         else:
-            if len(parts) != 1:
-                raise RawFileError(f"{where}: bad value line {line!r}")
-            token = parts[0]
-        values.append(_parse_value(where, token, complex_data))
-        point_start = len(values) % nvars == 0
-    if len(values) < wanted:
-        raise RawFileError(
-            f"{where}: truncated, {len(values)} values of {wanted} ({npoints} points x {nvars} variables)")
-    table = np.array(values, dtype=complex if complex_data else float).reshape(npoints, nvars)
-    return [table[:, column].copy() for column in range(nvars)], offset
+            next_title = blob.find(b"\nTitle:", data_start)
+            end = len(blob) if next_title < 0 else next_title + 1
+            lines = sum(1 for line in blob[data_start:end].split(b"\n") if line.strip())
+            if lines != plot.nVariables * plot.nPoints:
+                raise RawFileError(
+                    f"{where}: {lines} value lines, the header promises {plot.nVariables * plot.nPoints} "
+                    f"({plot.nPoints} points x {plot.nVariables} variables)")
+        offset = _skip_blank(blob, end)
+
+    if offset < len(blob):
+        if blob.startswith(b"Title:", offset) and _DATA_MARKER.search(blob, offset) is None:
+            raise RawFileError(f"{path}: plot {len(plots) + 1} has no 'Binary:' or 'Values:' line")
+        raise RawFileError(f"{path}: unexpected bytes after plot {len(plots)} at offset {offset}")
 
 
-def _parse_value(where, token, complex_data):
-    try:
-        if complex_data:
-            real, comma, imag = token.partition(",")
-            if not comma:
-                raise ValueError(token)
-            return complex(float(real), float(imag))
-        return float(token)
-    except ValueError:
-        raise RawFileError(f"{where}: bad value {token!r}") from None
+def _describe(error):
+    if isinstance(error, KeyError):
+        return f"header has no {str(error.args[0]).lower()!r} line"
+    text = str(error).removeprefix("Invalid RAW file. ")
+    match = re.match(r"Plot nr\.? (\d+): (.*)", text, re.DOTALL)
+    where = ""
+    if match:
+        where, text = f"plot {match.group(1)}: ", match.group(2)
+    if any(phrase in text.lower() for phrase in _TRUNCATION):
+        return f"{where}truncated ({text})"
+    return f"{where}refused by spicelib ({text})"
+
+
+# CONVERSION
+
+def _flags(plot):
+    return tuple(plot.get_raw_property("Flags").lower().split())
+
+
+def _convert(plot):
+    names = plot.get_trace_names()
+    plot.read_trace_data(names)
+    traces = [plot.get_trace(name) for name in names]
+    return Plot(
+        title=plot.get_raw_property("Title"),
+        plotname=plot.get_plot_name(),
+        flags=_flags(plot),
+        names=names,
+        types=[trace.whattype.split()[0] for trace in traces],
+        data={name: np.array(trace.data) for name, trace in zip(names, traces)},
+        npoints=plot.nPoints,
+    )
