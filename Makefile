@@ -21,7 +21,7 @@ test: setup
 signoff: gds
 	set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config; done
 
-check: test signoff
+check: test rules signoff
 
 # Drawn core, from the kit's PCells; velin_ref's sign-off simulates its extraction
 gds:
@@ -32,7 +32,7 @@ png:
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd png=doc/velin_core_layout.png -r layout/velin_core.py
 
 # LU.b and wide-line spacing on the drawn core
-rules:
+rules: gds
 	$(KLAYOUT_PYTHON) layout/rules.py build/gds/velin_core.gds velin_core
 
 clean:

@@ -1,9 +1,10 @@
 Design notes
 ============
 
-Each failure met while the first cut was brought up at tt, with its cause
-and the fix. Figures are from the schematic, in runs of the benches under
-``benches/`` at tt unless a note says otherwise.
+Each failure met while the first cut was brought up at tt, and then while
+the corners were closed and the core was drawn, with its cause and the fix.
+Figures are from the schematic, in runs of the benches under ``benches/``
+at tt unless a note says otherwise.
 
 Start-up relaxation oscillation
 -------------------------------
@@ -171,8 +172,7 @@ higher and the GP correction does not cancel it.
 - Attempt 2: level-shift resistors of 150 kOhm under Q1 and in series with
   R1 raise A and B towards VREF. This gave 40.5 and 33.0 dB with 47.5° of
   phase margin at slow_cold; 300 kOhm gave 43.7 and 26.1 dB.
-- The row stays open. The next attempt is the plan's fallback, a replica
-  servo that holds a replica unit's drain at VREF.
+- Attempt 3, the plan's servoed cascode, met the row: see the next note.
 
 AC runs from a transient operating point
 ----------------------------------------
@@ -262,3 +262,122 @@ hard case. VREF comes within 8 mV of the 0.66 V and 0.84 V limits, and the
 TC of the 0.75 V range reaches 98 ppm/°C at ff with high-sheet rppd. PSRR
 is worst at ss, 1.08 V and 85 °C, where the output units have the least
 headroom.
+
+PSRR: one V_SD for every GP unit
+--------------------------------
+
+Attempt 3 on the PSRR row followed the revised plan. The core, I1 and
+sense units carry a PMOS cascode whose gate CAS a servo sets so that the
+drain of the B unit sits at VREF, the V_SD of the three output units. The
+GP units grew to 16/8 um, where a millivolt of V_SD error costs about
+0.8 mV/V, and the ISNK feed and the GC diode became a true cascode with
+their own gate bias, where the self-cascode had left 0.10 V on the lower
+device at slow_cold.
+
+The path split at 1 kHz (``make decompose``, which feeds each device group
+from its own supply node with its own AC source) gave at slow_cold, before
+the change: GP units 0.025 + 0.025j V/V, OTA -0.025j V/V, GC units
+0.004 V/V, start-up and wire loads under 0.0002 V/V, 0.028 V/V in all
+(-31 dB). After the change the same target reads 50.92, 47.88 and 48.43 dB
+at tt, slow_cold and fast_hot (0.75 V range, schematic, commit f2c3cbc).
+
+The psrr bench at commit f2c3cbc, schematic: 51.1, 48.0 and 48.6 dB at tt,
+slow_cold and fast_hot in the 0.75 V range, and 59.0, 48.8 and 52.8 dB in
+the 0.45 V range. Four failures came on the way:
+
+- A five-transistor servo railed at fast_hot in the 0.45 V range: CAS must
+  fall to VSS there, and an NMOS-input single stage cannot pull its output
+  below its tail. Fix: a second stage (2 x 2/8 um PMOS over a 1/8 um sink),
+  compensated by a 36 x 36 um cmim with a series rppd zero.
+- The amplifier loop lost margin to the 16/8 um GP units, which put about
+  9 pF on the OTA output: 16 to 25° at the three corners. Fix: the OTA's
+  second stage doubled (eight load copies over four bias copies), and its
+  Miller capacitor grown to 70 x 70 um.
+- With that capacitor, the first cut's 156 kOhm zero resistor put the zero
+  at 150 kHz at slow_cold and the loop gain flattened out past its
+  crossover. Fix: 78 kOhm (two 150 um rppd units), which puts the zero near
+  the GP pole. The loop reads 64.9, 69.2 and 61.9° (schematic, commit
+  f2c3cbc), the servo loop 65.4, 72.1 and 66.1°, the ctat loop about 88°.
+- The settle that hints the Newton point (see the note on AC runs from a
+  transient operating point) held GP with 200 pF, which did not stop the
+  weak amplifier loop of the Miller fault from ringing at slow_cold; 1 nF
+  does.
+
+The 1 nF itself makes a slow pair of poles with the amplifier loop: on the
+extracted core at tt, VREF still swings by 5 mV at 500 us and 0.6 mV at
+800 us, where the settle ends; without the capacitor the same settle is
+flat to 0.15 uV over its last 100 us. The hints only need to lie in
+Newton's basin, and the run fails if the Newton point lies more than 50 mV
+from them on any node, so the damping stayed.
+
+Loop margins confirmed in the time domain
+-----------------------------------------
+
+``make step`` steps an offset of 0.2 mV in series with the OTA input in a
+transient from the ramp, and compares the overshoot with the one that the
+AC loop gain of the same Newton point predicts. Transient against AC
+(schematic, commit f2c3cbc): 1.27 against 1.32 % at tt, 0.006 against
+-0.0004 % at slow_cold (no overshoot in either), 2.70 against 2.80 % at
+fast_hot. The margins that the stb bench reports are the loop's own at
+every corner.
+
+Shorted dummies stop Newton on the extracted core
+-------------------------------------------------
+
+On the extracted core the stb bench failed at every try: Newton from the
+hints stopped at once ("singular matrix", then source stepping), and
+source stepping reached another DC solution of the circuit, with VREF at
+1.18 V and CAS 0.52 V from its hint. The schematic converged from the
+same kind of hints at once.
+
+- Cause: the drawn array has 52 npn13G2 dummies with collector, base,
+  emitter and substrate on VSS. One npn13G2 near zero bias stops ngspice's
+  Newton iteration on its own: a deck of one resistor divider and one
+  npn13G2 with every terminal grounded needs gmin stepping to find its
+  point, with or without ``selft=0``, and so does one with V_BE of
+  +1 mV or -1 mV or with the collector at 0.5 V, while V_BE of 0.3 V
+  converges at once. With self-heating on (the extracted devices carry
+  no ``selft=0``) its thermal node reads NaN. The stb and psrr benches run
+  without gmin stepping (see the note on AC runs), so they fell through to
+  source stepping.
+- Checks that did not help: ``selft=0`` on the extracted devices, 1 MOhm
+  in place of the 1e15 Ohm that ties the floating nets, ``rshunt``,
+  ``itl1`` of 2000, other pivot tolerances, undamped hints.
+- Fix: the Newton and AC deck leaves out every npn13G2 with all four
+  terminals on one net, and names the count in its log. Such a device has
+  no junction voltage, so it carries no current at the operating point and
+  no signal in the AC run, and its capacitance to its neighbours is in the
+  extracted wire capacitance. The settle and every transient bench keep
+  the dummies. At tt the Newton point then lies within the hint tolerance
+  on every node and the amplifier loop reads 63.8° on the extracted core,
+  against 64.9° on the schematic.
+
+At fast_hot the same bench then failed on a net with no device on it: the
+extraction holds 93 such nets (pieces of metal that connect nothing), and
+the sign-off ties each to ground through 1e15 Ohm. In the settle such a net
+follows its coupling capacitance, and at the Newton point the tie, so one
+read 51 mV apart and tripped the 50 mV check. The comparison with the
+hints now leaves out every net that carries only capacitors and a tie of
+1e12 Ohm or more, and says how many it left out.
+
+Raw files through spicelib
+--------------------------
+
+The benches' raw files are read with spicelib's RawRead, with a few checks
+of our own in ``velin/rawfile.py`` for damage that RawRead lets through.
+RawRead drops a last plot whose header has no ``Binary:`` or ``Values:``
+line, ignores a tail of 20 bytes or less, accepts a last ASCII value that
+lost its newline, reads header lines without a colon as fields, does not
+compare the variable list with ``No. Variables``, and after a wrong point
+count starts the next plot wherever the data ended. Before RawRead runs we
+check the first header and, for an ASCII file, the final newline. After it
+has read the headers we walk the file plot by plot with its counts: each
+plot must begin at ``Title:``, a binary section must hold exactly its
+points times its variables times 8 or 16 bytes, an ASCII section exactly
+that many value lines, and nothing may follow the last plot.
+
+One case stays open. When an ASCII plot in a multi-plot file promises more
+points than it holds, spicelib reads the next plot's title as a value and
+stops with a ValueError that names no plot. The file is still refused with
+our error, but the message cannot name the plot, so that test is listed as
+a strict expected failure of its message only.

@@ -78,3 +78,69 @@ end of the table. Each serious finding has a bench or a row of
        second equilibrium near 6 % of I_P. The release now fades over a
        few microseconds.
      - skew bench, startup_skew_a and startup_skew_b rows at every corner
+
+The first cut raised eight more findings (9 to 16), after its runs on the
+schematic; the last four came from single-unit look-ups of the two ways
+that the plan gave for finding 9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9. PSRR at slow_cold 30.8 dB: a cancellation between the core units
+       and the output units at V_SD of 0.43 and 0.30 V left 0.025 V/V.
+     - Serious
+     - The core, I1 and sense units carry a cascode whose gate a servo sets
+       so that their drains sit at VREF, the output units' V_SD (design
+       notes, "PSRR: one V_SD for every GP unit").
+     - psrr at every corner in both ranges (``signoff/velin.toml``,
+       extracted core), crossing_psrr at ss, 1.08 V, 85 °C
+       (``signoff/velin_crossings.toml``), ``make decompose``
+   * - 10. TC of 105 ppm/°C at ff MOS, rppd wcs, 1.08 V.
+     - Serious
+     - Held as a row at that crossing and mended where it missed (design
+       notes, "Runs at the crossings of the ranges").
+     - crossing_tc and crossing_tc_045 at ff_res_wcs
+       (``signoff/velin_crossings.toml``), ``make crossings``
+   * - 11. The Miller fault stopped its bench instead of failing pm.
+     - Serious
+     - AC runs from a Newton point hinted on every node by a settled
+       start-up with GP damped; the run fails if Newton lands elsewhere.
+     - ``[[fault]]`` miller_cap_small, caught by pm
+   * - 12. Analyses without ``optran`` could take another DC solution, and
+       the 54° margins were in doubt.
+     - Serious
+     - The AC benches check their Newton point against the settled
+       start-up on every node; a 0.2 mV step into the loop agrees with the
+       AC margin at tt, slow_cold and fast_hot.
+     - stb at every corner, ``make step``
+   * - 13. One common cascode bias leaves the output units 0.25 V at ss,
+       rppd bcs, 1.08 V, 85 °C.
+     - Serious
+     - The servoed cascode on the core, I1 and sense units only; the
+       output units stay single.
+     - crossing_psrr at ss_res_bcs_hot, psrr at every corner
+   * - 14. 4/8 um GP units turn each mV of servo offset into 9.3 mV/V of
+       supply error.
+     - Serious
+     - GP units of 16/8 um (about 0.8 mV/V per mV), a servo pair of
+       64 um² each, the OTA's Miller capacitor resized to 70 x 70 um.
+     - psrr at every corner, spread, pm
+   * - 15. In the 0.45 V range the servo's target lies below V(A) and it
+       rails; the self-cascoded ISNK feed leaves 0.10 V on its lower
+       device.
+     - Serious
+     - A two-stage servo that can pull CAS to VSS, and a true cascode with
+       its own gate bias on the ISNK feed and the GC diode.
+     - psrr in both ranges, the worse judged (psrr_1k_db)
+   * - 16. The cascode starves the start-up: the servo has no current before
+       I_C flows, and CAS high cuts A, B and Y off.
+     - Serious
+     - EN low holds CAS at VSS, and the start-up's KICK pulls CAS low while
+       the injector is on. The sense unit is cascoded like the core units.
+     - restart_cas (CAS held at VDD, then released at full supply),
+       startup_skew_a and startup_skew_b
