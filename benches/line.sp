@@ -21,7 +21,7 @@ RLOAD vref 0 1meg
 .control
 set num_threads=1
 save v(vref) v(xdut.b) v(xdut.xcore.xptat.c) v(xdut.xcore.xptat_c)
-tran 20n 250u
+tran 200n 250u
 write line.raw
 .endc
 .end

@@ -37,7 +37,7 @@ RLOAD vref 0 1meg
 .control
 set num_threads=1
 save v(vref) v(b) v(xcore.xptat.c) v(xcore.xptat_c)
-tran 20n 580u
+tran 200n 580u
 write restart.raw
 .endc
 .end

@@ -20,7 +20,7 @@ RLOAD vref 0 1meg
 .control
 set num_threads=1
 save v(vref) v(xdut.b) v(xdut.xcore.xptat.c) v(xdut.xcore.xptat_c)
-tran 20n 140u
+tran 200n 140u
 write rsel.raw
 .endc
 .end

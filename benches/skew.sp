@@ -59,7 +59,7 @@ RLOAD_B vref_b 0 1meg
 .control
 set num_threads=1
 save v(vref_a) v(xdut_a.b) v(xdut_a.xcore.xptat.c) v(xdut_a.xcore.xptat_c) v(vref_b) v(xdut_b.b) v(xdut_b.xcore.xptat.c) v(xdut_b.xcore.xptat_c)
-tran 20n 570u
+tran 200n 570u
 write skew.raw
 .endc
 .end

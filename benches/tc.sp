@@ -26,12 +26,15 @@ RLOAD_HIGH vref_high 0 1meg
 .control
 set num_threads=1
 * Each temperature point is a start-up from the ramp, because the DC
-* solver fails or stops short of the solution with RSEL high. At ff and
-* -20 C VREF still creeps after 100 us, so each run lasts 300 us.
+* solver fails or stops short of the solution with RSEL high. VREF lies
+* within 0.01 % of its end value by 80 us at slow_cold and 70 us at
+* fast_hot, so each run lasts 180 us; the post script fails a run that is
+* still moving at its end. The 200 ns step limit is kept: with 1 us the
+* diode-connected Q1 devices met a NaN in the thermal node at slow_cold.
 save v(vref_low) v(xdut_low.b) v(xdut_low.xcore.xptat.c) v(xdut_low.xcore.xptat_c) v(vref_high) v(xdut_high.b) v(xdut_high.xcore.xptat.c) v(xdut_high.xcore.xptat_c)
 foreach temp_c -20 1 22 43 64 85
   option temp=$temp_c
-  tran 50n 300u
+  tran 200n 180u
   set curplottitle = "temp $temp_c"
   write tc.raw
   set appendwrite
