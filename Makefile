@@ -42,6 +42,7 @@ clean:
 # Diagnostic and corner runs, started by hand and never from check
 SWEEPS := sweeps/velin_sweeps.toml
 CROSSINGS := sweeps/velin_crossings_all.toml
+JOBS ?= 3
 
 .PHONY: decompose step crossings mismatch
 
@@ -55,12 +56,10 @@ step:
 
 # Specification rows at the crossings of the supply, process and temperature ranges
 crossings:
-	signoff run $(CROSSINGS)
+	signoff run $(CROSSINGS) -j $(JOBS) --out build/crossings
 
 # 300 mismatch samples of start-up at tt and of low-voltage operation at slow_cold
 mismatch:
 	mkdir -p build/mismatch
-	set -o pipefail; signoff sim $(CONFIG) startup --corner tt --samples 300 2>&1 | tee build/mismatch/startup_tt.log
-	cp build/signoff/velin.sim.startup/spec/values.csv build/mismatch/startup_tt.csv
-	set -o pipefail; signoff sim $(CONFIG) line --corner slow_cold --samples 300 2>&1 | tee build/mismatch/line_slow_cold.log
-	cp build/signoff/velin.sim.line/spec/values.csv build/mismatch/line_slow_cold.csv
+	set -o pipefail; signoff sim $(CONFIG) startup --corner tt --samples 300 -j $(JOBS) --out build/mismatch/startup 2>&1 | tee build/mismatch/startup_tt.log
+	set -o pipefail; signoff sim $(CONFIG) line --corner slow_cold --samples 300 -j $(JOBS) --out build/mismatch/line 2>&1 | tee build/mismatch/line_slow_cold.log

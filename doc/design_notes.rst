@@ -219,49 +219,102 @@ at tt, slow_cold and fast_hot, so the fault is caught at every corner.
 Runs at the crossings of the ranges
 -----------------------------------
 
-We ran the startup, stb, psrr and tc benches once outside CI, with the
-kit's corner libraries swapped into the bench decks, at crossings that the
-locked corners do not cover. All figures are from the schematic.
+``make crossings`` runs the startup, rsel, tc, psrr and stb benches at five
+crossings that the locked corners do not cover. The figures below are from
+its run at commit e86a298, on the schematic with typical capacitors and
+bipolars (``signoff run sweeps/velin_crossings_all.toml``, 6 min on two
+cores). The tc bench sweeps the temperature itself, so ss at 1.08 V gives
+one TC for both of its crossings.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - VREF
+     - VREF, 0.75 / 0.45 V
      - Start-up
      - pm
      - PSRR
      - TC, 0.75 / 0.45 V
-   * - ff, 1.08 V, 85 °C, bcs
-     - 0.712 V
-     - 43.7 us
-     - 61.0°
-     - 34.4 dB
-     - 42.0 / 43.1 ppm/°C (ff, 1.08 V)
-   * - ss, 1.08 V, 85 °C, wcs
-     - 0.776 V
-     - 56.1 us
-     - 66.2°
-     - 24.7 dB
-     - 36.7 / 23.8 ppm/°C (ss, 1.32 V)
-   * - ff with rppd wcs, 1.2 V, 27 °C
-     - 0.668 V
-     - 45.8 us
-     - 63.1°
-     - 44.9 dB
-     - 98.1 / 52.9 ppm/°C
-   * - ss with rppd bcs, 1.2 V, 27 °C
-     - 0.837 V
-     - 43.8 us
-     - 59.7°
-     - 31.2 dB
-     - 54.7 / 83.4 ppm/°C
+     - RSEL settling
+   * - ss, 1.08 V, -20 °C
+     - 0.8051 / 0.4817 V
+     - 47.2 us
+     - 65.1°
+     - 48.7 dB
+     - 37.5 / 29.1 ppm/°C
+     - 17.3 us
+   * - ff, 1.08 V, 85 °C
+     - 0.6806 / 0.4082 V
+     - 46.9 us
+     - 62.7°
+     - 46.7 dB
+     - 70.2 / 49.9 ppm/°C
+     - 25.8 us
+   * - ff, rppd wcs, 1.2 V, 27 °C
+     - 0.6624 / 0.3998 V
+     - 47.5 us
+     - 64.9°
+     - 51.4 dB
+     - 101.2 / 76.7 ppm/°C (*)
+     - 21.8 us
+   * - ss, rppd bcs, 1.2 V, 27 °C
+     - 0.8378 / 0.4954 V
+     - 44.4 us
+     - 65.2°
+     - 49.8 dB
+     - 66.2 / 69.9 ppm/°C
+     - 18.2 us
+   * - ss, 1.08 V, 85 °C
+     - 0.8069 / 0.4827 V
+     - 52.9 us
+     - 65.2°
+     - 48.0 dB
+     - 37.5 / 29.1 ppm/°C
+     - 18.2 us
 
-The circuit starts everywhere. Resistors against transistors are the
-hard case. VREF comes within 8 mV of the 0.66 V and 0.84 V limits, and the
-TC of the 0.75 V range reaches 98 ppm/°C at ff with high-sheet rppd. PSRR
-is worst at ss, 1.08 V and 85 °C, where the output units have the least
-headroom.
+(*) The tc post script refused this run, because VREF fell to 0.6593 V at
+64 °C, below the 0.66 V that it holds as proof of a started circuit. The
+figure is the box method applied by hand to the same raw file.
+
+The circuit starts, and the PSRR and both loop margins hold, at every
+crossing. The cascoded mirror mended the PSRR at ss, 1.08 V and 85 °C
+(24.7 dB before it). Two things miss:
+
+- TC and VREF at ff with high-sheet rppd. The CI configuration holds this
+  crossing at 1.08 V, where the 0.75 V range reads 103.0 ppm/°C and falls
+  to 0.6555 V at 85 °C, and the 0.45 V range 85.7 ppm/°C (box method by
+  hand on ``signoff sim signoff/velin_crossings.toml tc --corner
+  ff_res_wcs``, commit e86a298). The curve peaks near 0 °C at ff and
+  between 40 and 70 °C at ss. A shift of the PTAT and CTAT balance
+  towards PTAT would trade the TC at ff against the TC at ss (67.8 ppm/°C
+  at ss with low-sheet rppd, 1.08 V), but no balance or centring mends
+  the window. Over the two resistor crossings and the temperature range
+  VREF spans 0.6555 to 0.8388 V, wider than the 0.66 to 0.84 V that the
+  specification allows. The CTAT share of VREF moves with the NMOS
+  threshold and, through MN1's overdrive, with the rppd sheet (ff at
+  1.08 V reads 0.6806 V at 85 °C with typical rppd and 0.6555 V with
+  high-sheet rppd). Only a CTAT current with less process spread would
+  mend it, which is a change of architecture. The two rows stand in the
+  pending list with these figures.
+- RSEL settling misses its 20 us stretch at ff, 1.08 V and 85 °C
+  (25.8 us) and at ff with high-sheet rppd (21.8 us), as at slow_cold (see
+  the note on RSEL settling).
+
+Mismatch over 300 samples
+-------------------------
+
+``make mismatch`` runs the startup bench at tt and the line bench at
+slow_cold with 300 mismatch samples each, seeds 1 to 300 (the sample
+number is the seed of its run). The figures are from its run at commit
+e86a298, on the extracted core with the mirror, servo and start-up as
+schematics, three cores, 36 min in all.
+
+- Spread at tt: sigma over mean 1.077 % (mean 0.74680 V, sigma 8.04 mV),
+  against 1.5 %. VREF ranges from 0.72417 V (seed 101) to 0.76827 V
+  (seed 272). The 30-sample row in CI reads 1.22 %.
+- Low-voltage operation at slow_cold: every sample starts at 1.08 V, and
+  the largest deviation from its own VREF at 1.2 V is 0.053 % (seed 220),
+  against 1 %. Start-up at tt takes 44.4 to 46.3 us over the samples.
 
 PSRR: one V_SD for every GP unit
 --------------------------------
@@ -381,3 +434,43 @@ points than it holds, spicelib reads the next plot's title as a value and
 stops with a ValueError that names no plot. The file is still refused with
 our error, but the message cannot name the plot, so that test is listed as
 a strict expected failure of its message only.
+
+CI time of the transient benches
+--------------------------------
+
+The first CI run with the drawn core was still inside ``signoff run
+signoff/velin.toml`` after 36 minutes. Every transient bench ran with a
+print step of 20 ns (50 ns in tc), and ngspice takes the print step as the
+largest time step, so a 250 us record cost at least 12 500 steps of a
+circuit with 196 npn13G2 devices per copy, and the raw file keeps every one.
+
+- Fix: every transient bench steps at 200 ns at most. The figures do not
+  move: RSEL settling at slow_cold reads 20.87 us with 20 ns and 20.87 us
+  with 200 ns, and start-up at tt 45.44 against 45.25 us, VREF the same to
+  0.01 mV (``signoff sim`` on the extracted core). The rsel bench ran four
+  times faster.
+- tc ran 300 us per temperature. VREF lies within 0.01 % of its end value
+  by 80 us at slow_cold and 70 us at fast_hot in both ranges, so each
+  temperature now runs 180 us, and the post script still fails a run that
+  moves at its end.
+- A step limit of 1 us failed: at slow_cold and 22 °C one of the
+  diode-connected Q1 devices of the 0.45 V copy met a NaN in its thermal
+  node 41.6 us into the run, and the run stopped with "timestep too
+  small". 200 ns is kept.
+
+RSEL settling at slow_cold
+--------------------------
+
+The stretch row for RSEL settling (0.1 % within 20 us) reads 20.87 us at
+slow_cold on the extracted core, for the step from the 0.45 V range back
+to 0.75 V (``signoff sim signoff/velin.toml rsel --corner slow_cold``,
+commit e86a298). The step the other way takes 11.55 us, and tt and
+fast_hot settle within 16 us.
+
+- Cause: in the 0.45 V range the output units have more V_SD than the
+  core units can be given, so the servo drives CAS to its rail (-29 mV at
+  slow_cold). When RSEL falls, DB stays at 0.667 V for 15 to 20 us while
+  the servo's second stage leaves the rail, and VREF follows only then.
+- Not mended. A clamp that keeps CAS off its rail would change the servo
+  loop and its margins at every corner, and the row is a stretch row that
+  gates nothing. It stands in the pending list with its figure.

@@ -149,6 +149,8 @@ def rsel():
     first = t <= to_high_range
     settle_down = measure.settle_time(t[first], vref[first], 1e-3, t_start=to_low_range)
     settle_up = measure.settle_time(t, vref, 1e-3, t_start=to_high_range)
+    figure("settle_to_045_us", settle_down * 1e6)
+    figure("settle_to_075_us", settle_up * 1e6)
     figure("settle_us", max(settle_down, settle_up) * 1e6)
     figure("vref_045_v", mean_between(t, vref, to_high_range - 5e-6, to_high_range))
 
