@@ -3,7 +3,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/velin.toml
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup sim test signoff check gds png rules clean
+.PHONY: all setup sim test signoff check gds osdi png rules clean
 
 all: test
 
@@ -18,7 +18,7 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/, whole
-signoff: gds
+signoff: gds osdi
 	set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config; done
 
 check: test rules signoff
@@ -26,6 +26,14 @@ check: test rules signoff
 # Drawn core, from the kit's PCells; velin_ref's sign-off simulates its extraction
 gds:
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/velin_core.py
+
+# Verilog-A model, for the model bench
+# Compiled for a generic CPU, because OpenVAF tunes for the build machine by default.
+osdi: build/osdi/velin_ref.osdi
+
+build/osdi/velin_ref.osdi: model/velin_ref.va
+	mkdir -p build/osdi
+	openvaf --target_cpu generic -o $@ $<
 
 # Picture of the drawn core for doc/
 png:

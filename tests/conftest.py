@@ -15,6 +15,7 @@ DECKS = {
     ],
     "loopgain_two_pole.cir": ["loopgain.raw"],
     "hint_fixture.cir": ["hint_op.raw", "hint_settle.raw"],
+    "model_fixture.cir": ["model_fixture.raw", "model_half.raw"],
 }
 
 _ERROR_LINE = re.compile(r"^\s*error\b", re.IGNORECASE | re.MULTILINE)

@@ -250,9 +250,10 @@ def write_newton_netlist(source, path):
     return [lines[i].split()[0] for i in sorted(dropped) if not lines[i].lstrip().startswith("+")]
 
 
-def run_hinted(name, title, circuit, control, damped):
+def run_hinted(name, title, circuit, control, damped, settle=SETTLE_CONTROL):
     """Settle the circuit with GP damped, hint every node, then run control
-    from the Newton point. damped lists the (GP, VDD) node pairs."""
+    from the Newton point. damped lists the (GP, VDD) node pairs; settle is
+    the settle's options and control block, which writes settle.raw."""
     folder = environment("SIGNOFF_DIR")
     includes = signoff_includes()
 
@@ -261,7 +262,7 @@ def run_hinted(name, title, circuit, control, damped):
     # supply, where the extracted core's self-heating bipolars gave NaN.
     ramped = _OPTIONS.sub("", _DC_BEFORE_PWL.sub("", circuit))
     damping = "".join(f"CDAMP_{number} {gp} {vdd} 1n\n" for number, (gp, vdd) in enumerate(damped))
-    write_deck(os.path.join(folder, "settle.sp"), title, includes, ramped + damping, SETTLE_CONTROL)
+    write_deck(os.path.join(folder, "settle.sp"), title, includes, ramped + damping, settle)
     run_ngspice(folder, "settle.sp")
     hints = node_hints(os.path.join(folder, "settle.raw"))
     write_nodeset(os.path.join(folder, "nodeset.spice"), hints)

@@ -1,0 +1,76 @@
+// Behavioural model of velin_ref, VREF = k R_s (I_P + I_C) with quadratic fits in temperature.
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module velin_ref(VDD, VSS, EN, RSEL, VREF);
+    inout VDD, VSS, EN, RSEL, VREF;
+    electrical VDD, VSS, EN, RSEL, VREF;
+
+    // Fits per corner from the model bench, in T - tnom; defaults from tt
+    parameter real tnom = 27.0;  // °C
+
+    // UNIT CURRENTS
+    // A, A/K and A/K^2; I_P through the core diodes, I_C from the ctat
+    parameter real ip0 = 5.0694e-7;
+    parameter real ip1 = 1.6186e-9;
+    parameter real ip2 = 8.40e-14;
+    parameter real ic0 = 4.7910e-7;
+    parameter real ic1 = -1.7186e-9;
+    parameter real ic2 = -1.405e-12;
+
+    // OUTPUT UNITS
+    // Current over one unit's, per K and per K^2, with RSEL low and high.
+    // Above 3 with RSEL high, because the core units' drains cannot follow
+    // VREF below the core diodes' voltage and the output units see more V_SD.
+    parameter real k075_0 = 3.0000 from (0:inf);
+    parameter real k075_1 = -2.8e-7;
+    parameter real k075_2 = -1.34e-8;
+    parameter real k045_0 = 3.0082 from (0:inf);
+    parameter real k045_1 = -1.0909e-4;
+    parameter real k045_2 = 4.58e-7;
+
+    // STRING
+    // Ohm, Ohm/K and Ohm/K^2 at VREF; whole string, or upper segment and switch
+    parameter real r075_0 = 3.3800e5 from (0:inf);
+    parameter real r075_1 = 52.944;
+    parameter real r075_2 = 0.09139;
+    parameter real r045_0 = 1.7717e5 from (0:inf);
+    parameter real r045_1 = 32.144;
+    parameter real r045_2 = 0.07570;
+
+    parameter real cout = 0.0 from [0:inf);  // F at VREF, the 10 pF load is outside
+
+    // PINS
+    parameter real vlogic = 0.5 from (0:1);  // threshold, share of the supply
+    parameter real vwidth = 0.02 from (0:inf);
+    parameter real vknee = 0.1 from (0:inf);  // output headroom where the units give out
+    parameter real vsoft = 0.02 from (0:inf);
+
+    real dt, iptat, ictat, k075, k045, r075, r045, k, rs, vth, enable, select, headroom;
+
+    analog begin
+        dt = $temperature - `P_CELSIUS0 - tnom;
+        iptat = ip0 + ip1 * dt + ip2 * dt * dt;
+        ictat = ic0 + ic1 * dt + ic2 * dt * dt;
+        k075 = k075_0 + k075_1 * dt + k075_2 * dt * dt;
+        k045 = k045_0 + k045_1 * dt + k045_2 * dt * dt;
+        r075 = r075_0 + r075_1 * dt + r075_2 * dt * dt;
+        r045 = r045_0 + r045_1 * dt + r045_2 * dt * dt;
+
+        // Smooth thresholds keep the model continuous for Newton and the
+        // transient step control.
+        vth = vlogic * V(VDD, VSS);
+        enable = 0.5 * (1.0 + tanh((V(EN, VSS) - vth) / vwidth));
+        select = 0.5 * (1.0 + tanh((V(RSEL, VSS) - vth) / vwidth));
+        headroom = 0.5 * (1.0 + tanh((V(VDD, VREF) - vknee) / vsoft));
+        k = k075 + select * (k045 - k075);
+        rs = r075 + select * (r045 - r075);
+
+        // OUTPUT
+        // The string is the output, so R_s is the output resistance and
+        // the load's capacitor sets the output pole.
+        I(VDD, VREF) <+ enable * headroom * k * (iptat + ictat);
+        I(VREF, VSS) <+ V(VREF, VSS) / rs + cout * ddt(V(VREF, VSS));
+    end
+endmodule
