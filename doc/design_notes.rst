@@ -474,3 +474,121 @@ fast_hot settle within 16 us.
 - Not mended. A clamp that keeps CAS off its rail would change the servo
   loop and its margins at every corner, and the row is a stretch row that
   gates nothing. It stands in the pending list with its figure.
+
+Behavioural model
+-----------------
+
+The Verilog-A model (``model/velin_ref.va``, compiled by ``make osdi``)
+gives VREF = k R_s (I_P + I_C). I_P, I_C, the output ratio k and the string
+resistance R_s are quadratics in T - 27 °C, with k and R_s taken for the
+range that RSEL selects. The output is the string itself, so R_s is the
+output resistance and the load's 10 pF sets the output pole. EN low stops
+the output current.
+
+The model bench (``velin/model.py``) fits the parameters at each corner
+from the transistor run of the same corner. Its deck places velin_ref with
+0 V ammeters on the feeds of the blocks, and a test holds that copy to
+``cells/velin_ref.spice``. Each block is thus measured at its real bias.
+
+- I_C is the ctat's output current, from the GC line into the follower.
+- I_P is the B unit's current less I_C. It is the diode current of the
+  PTAT core, plus the error with which I_C reaches the unit through the GC
+  units and the sinks. The core's sink gate receives 0.07 to 1.7 % less
+  than I_C, most at fast_hot.
+- R_s is the string's voltage over its current, in each range.
+- k is the output units' current over the B unit's current. It is 3.0000
+  with RSEL low. With RSEL high it is 0.46 % above 3 at -20 °C and 0.10 %
+  at 85 °C (tt). The cascodes cannot bring the core units' drains down to
+  0.45 V, below the core diodes, so the output units work at a larger V_SD
+  (DB at 0.596 V against VREF at 0.446 V at 27 °C).
+
+Each quantity is fitted by least squares (numpy) over the 44 temperatures
+of the run. The largest residual is 0.05 % (I_C at fast_hot), and under 0.03 %
+elsewhere.
+
+The transistor curve is a Newton point followed by temperature sweeps. A
+60 us start-up from the ramps at 27 °C hints every node, the Newton point at
+27 °C must lie within 50 mV of the hints on every node, and ``dc temp``
+sweeps run from 27 °C to 85 °C and to -20 °C in steps of 2.5 °C or less.
+Every point must be a started circuit (R1 drop and VREF window). We
+compared the sweeps with the start-ups of ``signoff sim signoff/velin.toml
+tc`` at -20, 1, 22, 43, 64 and 85 °C (commit e86a298, the same circuit), in
+both ranges, with a cubic spline through the sweep's points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest difference, both ranges
+   * - tt
+     - 0.6 uV
+   * - slow_cold
+     - 0.3 uV
+   * - fast_hot
+     - 0.2 uV
+
+This includes the 0.45 V range at -20 °C, where a ``dc temp`` sweep from a
+cold start had failed (see the note on the DC temperature sweep). From the
+hints the DC solver finds the started point there.
+
+Results of ``signoff sim signoff/velin.toml model`` at each corner, on
+commit c7f5930:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - err_mv
+     - Where
+     - vref_model_v
+     - Run time
+   * - tt
+     - 0.052 mV
+     - 85 °C, 0.75 V range
+     - 0.7473 V
+     - 43 s
+   * - slow_cold
+     - 0.016 mV
+     - -20 °C, 0.45 V range
+     - 0.7818 V
+     - 43 s
+   * - fast_hot
+     - 0.195 mV
+     - 85 °C, 0.75 V range
+     - 0.7122 V
+     - 42 s
+
+The fits come from the same transistor run, so err_mv measures the
+quadratic fits and the composition of the model, and the curvature of I_C
+at fast_hot is the largest part. With the Q2 array at 1:7 (the planted
+fault, on the same commit at tt) the model follows the circuit, err_mv
+reads 0.056 mV and vref_model_v 0.7199 V, so model_vref_tt fails.
+
+Five failures came on the way:
+
+- A first cut ran the blocks in a second deck, velin_ref with the GC line
+  held at the transistor run's voltages by tables in temperature. Without
+  the servo and the start-up in that deck, VREF came out 1.1 mV high at
+  27 °C, with ISNK 0.49 mV higher and the unit current 0.15 % higher. We
+  take the gate current of the start-up's two sink copies on ISNK to be the
+  cause. With the whole of velin_ref in the deck the blocks matched the
+  transistor run within 0.1 uV at 27 °C, but at fast_hot Newton failed
+  from the hints, and source stepping, which does not step the tables,
+  failed too. Scaled by a stepped source, the tables took 5.4 minutes.
+  Fix: the ammeters sit in the transistor run itself. err_mv at tt was
+  0.052 mV both ways.
+- With k = 3 in both ranges, err_mv read 2.0 mV at -20 °C in the 0.45 V
+  range. Cause: the output ratio above. Fix: k is fitted for each range.
+- The upper sweep stopped at 82.6 °C. ngspice adds up the step and stops
+  at the first sum past the stop value, and the rounding of 24 steps of
+  2.4167 °C put the last one past 85 °C. Fix: the stop value lies 1e-6 °C
+  beyond the end, and a record that does not reach both ends fails.
+- At fast_hot, Newton failed from the hints at 85 °C, and source stepping
+  took about 50 s for the operating point and again for the first point of
+  the sweep, so the bench ran for 3 minutes. At 27 °C Newton converges at
+  once on the same corner, and the sweep reaches 85 °C by continuation.
+  Fix: the settle and the Newton point are at 27 °C at every corner.
+- The settle took 116 s at tt with ngspice's default solver. KLU takes 24 s
+  and ends within 0.06 uV of it on every node. KLU refuses ``.nodeset``
+  ("KLU mode cannot create a new element", then out of memory), so only the
+  settle uses it.

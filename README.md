@@ -13,9 +13,11 @@ velin-ref is a current-mode bandgap reference on IHP SG13G2 for the biopotential
 
 The CTAT current enters the core through two NMOS sinks, so every unit on GP carries I_P + I_C and the OTA corrects the whole output current. The OTA is biased from GC. The start-up comparator subtracts a copy of the sink current from its sense unit, so it only releases GP once the core diodes conduct.
 
+Besides the transistor netlists, velin-ref has a Verilog-A model in `model/velin_ref.va`. It gives VREF = k R_s (I_P + I_C), with each term a quadratic in temperature. The model bench fits these terms at each corner from the currents of the transistor circuit and compares the model with it over -20 to 85 °C in both ranges.
+
 ## Results
 
-All figures come from the schematic with estimated wire loads, in one run of `signoff run signoff/velin.toml` on the commit that carries this table (its table is left in build/signoff/velin/spec/table.md). None comes from an extracted layout or from the model yet, so the rows that the specification states on the extracted core are marked schematic only.
+All figures come from the schematic with estimated wire loads, in one run of `signoff run signoff/velin.toml` on the commit that carries this table (its table is left in build/signoff/velin/spec/table.md). None comes from an extracted layout, so the rows that the specification states on the extracted core are marked schematic only.
 
 | Row | Specification | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -30,11 +32,13 @@ All figures come from the schematic with estimated wire loads, in one run of `si
 | Start-up, 1 % of final | ≤ 100 us | 43.8 us | 49.7 us | 43.5 us | met |
 | Supply current | ≤ 12 uA at tt | 8.36 uA | | | met |
 | RSEL settling to 0.1 % | ≤ 20 us (stretch) | 15.1 us | 15.7 us | 14.2 us | met |
-| Model against transistors | ≤ 1.5 mV | | | | not built |
+| Model against transistors | ≤ 1.5 mV | 0.052 mV | 0.016 mV | 0.195 mV | met (†) |
+
+(†) From `signoff sim signoff/velin.toml model` at each corner on commit c7f5930 (Design notes, section "Behavioural model").
 
 (*) From `signoff sim signoff/velin.toml stb` and `... psrr` on the commit that carries this table, after both benches moved to a Newton operating point hinted by a settled start-up. The operating point that ngspice reaches by its transient method gave a loop gain that a time-domain step does not reproduce (Design notes, section "AC runs from a transient operating point").
 
-The project adds its own rows, all met in the same run: the ctat loop phase margin (86.5° or more), restart after GP is held at VSS, after EN toggles and after a supply dip to 0.9 V (46.6 us at most), and the same start-up and restarts with the A or B sink 5.5 % stronger (51.1 us at most), against 100 us. The PSRR row is missed and stands in `signoff/pending` with the other open items, and CI prints that list. Both planted faults are caught: the 1:7 Q2 array by vref_tt, and the Miller capacitor at a tenth by pm (-40.0°, -52.8° and -26.6°).
+The project adds its own rows, all met in the same run: the ctat loop phase margin (86.5° or more), restart after GP is held at VSS, after EN toggles and after a supply dip to 0.9 V (46.6 us at most), and the same start-up and restarts with the A or B sink 5.5 % stronger (51.1 us at most), against 100 us. The PSRR row is missed and stands in `signoff/pending` with the other open items, and CI prints that list. The planted faults are caught: the 1:7 Q2 array by vref_tt and by the model's VREF at 27 °C (model_vref_tt, 0.7199 V against 0.7425 to 0.7575 V), and the Miller capacitor at a tenth by pm (-40.0°, -52.8° and -26.6°).
 
 ## Ports
 
@@ -48,12 +52,13 @@ The project adds its own rows, all met in the same run: the ctat loop phase marg
 
 ## Set-up and use
 
-The machine needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 with pip, and `signoff`, the project's sign-off command. `signoff` judges the benches against the locked limits. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
+The machine needs ngspice, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 with pip, and `signoff`, the project's sign-off command. `signoff` judges the benches against the locked limits. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
 
 On a fresh machine, from the project's root:
 
 ```
 make sim      # installs the Python packages, runs the start-up bench at tt
+make osdi     # compiles the Verilog-A model into build/osdi for the model bench
 make check    # installs the Python packages, runs the tests and signoff run
 ```
 
@@ -64,8 +69,9 @@ make check    # installs the Python packages, runs the tests and signoff run
 | Path | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per block, velin_core and velin_ref |
-| benches/ | ngspice testbenches: startup, line, tc, psrr, stb, rsel, restart, skew |
-| velin/ | raw-file reader, measurements, the post scripts of the benches and the hinted AC runs of psrr and stb |
+| benches/ | ngspice testbenches: startup, line, tc, psrr, stb, model, rsel, restart, skew |
+| model/ | Verilog-A model of velin_ref |
+| velin/ | raw-file reader, measurements, the post scripts of the benches, the hinted AC runs of psrr and stb, and the model bench |
 | tests/ | pytest suite, its input decks in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review and design notes |
