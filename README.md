@@ -3,15 +3,22 @@
 velin-ref is a current-mode bandgap reference on IHP SG13G2 for the biopotential ADC of a wearable ECG patch. A bipolar core of npn13G2 devices makes a PTAT current, an NMOS held near its threshold makes a CTAT current, and a PMOS mirror sums both into an rppd string. VREF is taken at the top of the string, so no output is referred to Vbe and the cell runs from 1.08 V. RSEL selects 0.75 V or 0.45 V. Every figure is untrimmed.
 
 ```
- EN ──► startup ── pulls GP low until the sense unit carries I_P; EN low holds GP and GC at VDD, Y at VSS
+ EN ──► startup ── pulls GP low and holds CAS low until the sense unit carries I_P;
+                   EN low holds GP and GC at VDD, Y and CAS at VSS
 
  ptat_core (Q1 16 x 1, Q2 128 x 1, R1) ── A, B ──► ota ── GP ──► mirror, GP units (each I_P + I_C)
- mirror, GP units ──► A, B (core), Y (ctat bias), SNS (startup), 3 units ──► VREF
- ctat (MN1, MN2, R2) ── GC ──► mirror, GC units ──► IBIAS (ota), ISNK ──► NMOS sinks at A and B
+ mirror, GP units ── cascodes on CAS ──► A, B (core), Y (ctat bias), SNS (startup)
+ mirror, GP units, 3 output units ──► VREF
+ servo ── holds DB (the B unit's drain) at VREF through CAS
+ ctat (MN1, MN2, R2) ── GC ──► mirror, GC units ──► IBIAS (ota, servo), ISNK ──► NMOS sinks at A and B
  VREF ──► string (R_s, tap, RSEL switch) and the load, 10 pF ∥ 1 MΩ
 ```
 
-The CTAT current enters the core through two NMOS sinks, so every unit on GP carries I_P + I_C and the OTA corrects the whole output current. The OTA is biased from GC. The start-up comparator subtracts a copy of the sink current from its sense unit, so it only releases GP once the core diodes conduct.
+The CTAT current enters the core through two NMOS sinks, so every unit on GP carries I_P + I_C and the OTA corrects the whole output current. The core, I1 and sense units have a PMOS cascode whose gate CAS is set by a servo so that their lower devices work at the V_SD of the output units, which carry VREF. The GP correction then holds for the output as well, and the supply rejection follows. The OTA and the servo are biased from GC. The start-up comparator subtracts a copy of the sink current from its sense unit, so it only releases GP and CAS once the core diodes conduct.
+
+velin_core (ota, ptat_core, ctat and string) is drawn from the kit's PCells by `layout/velin_core.py`: the 144 npn13G2 devices in a common-centroid array with a ring of dummies, the OTA pair and load in common centroid, the CTAT devices and sinks matched, and R1, R2 and the string interdigitated from one rppd unit.
+
+![velin_core layout](doc/velin_core_layout.png)
 
 Besides the transistor netlists, velin-ref has a Verilog-A model in `model/velin_ref.va`. It gives VREF = k R_s (I_P + I_C), with each term a quadratic in temperature. The model bench fits these terms at each corner from the currents of the transistor circuit and compares the model with it over -20 to 85 °C in both ranges.
 
@@ -50,28 +57,40 @@ The project adds its own rows, all met in the same run: the ctat loop phase marg
 | RSEL | input | low gives 0.75 V, high gives 0.45 V |
 | VREF | output | reference, for a load of 10 pF and 1 MΩ |
 
+### Blocks
+
+Each block is one hand-written subcircuit in `cells/`. velin_ref joins them by the nets below.
+
+| Block | Ports | Function |
+|---|---|---|
+| velin_core | VDD VSS GP GC A B Y YG ISNK IBIAS VREF RSEL | the drawn core: ota, ptat_core, ctat and string; Y and YG are joined in velin_ref |
+| mirror | GP GC CAS DB A B Y SNS IBIAS ISNK VREF VDD VSS | PMOS units on GP and GC, the cascodes on CAS, the ISNK feed |
+| servo | SENSE REF CAS IBIAS VDD VSS | two-stage amplifier that sets CAS so that SENSE (DB) sits at REF (VREF) |
+| startup | EN GP GC CAS Y SNS ISNK VDD VSS | power-down switches, the sense comparator and the GP injector |
+
 ## Set-up and use
 
-The machine needs ngspice, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 with pip, and `signoff`, the project's sign-off command. `signoff` judges the benches against the locked limits. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
+The machine needs ngspice, OpenVAF, KLayout, Magic and netgen, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 with pip, and `signoff`, the project's sign-off command, which judges the benches against the locked limits and checks the drawn core's DRC and LVS. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
 
 On a fresh machine, from the project's root:
 
 ```
-make sim      # installs the Python packages, runs the start-up bench at tt
-make osdi     # compiles the Verilog-A model into build/osdi for the model bench
-make check    # installs the Python packages, runs the tests and signoff run
+make sim      # installs the Python packages, draws the core, runs the start-up bench at tt
+make check    # the same set-up, then the tests, the rule script, the model's build and signoff run on every configuration
 ```
 
-`make check` is the test command that CI (`.ci/run`) calls.
+`make check` is the test command that CI (`.ci/run`) calls. Longer runs are make targets outside CI whose results are kept in the design notes: `make crossings` (the specification's rows at five crossings of the ranges), `make mismatch` (300 mismatch samples), `make decompose` (PSRR split by device group) and `make step` (the amplifier loop's step response against its AC margin).
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per block, velin_core and velin_ref |
-| benches/ | ngspice testbenches: startup, line, tc, psrr, stb, model, rsel, restart, skew |
-| model/ | Verilog-A model of velin_ref |
-| velin/ | raw-file reader, measurements, the post scripts of the benches, the hinted AC runs of psrr and stb, and the model bench |
-| tests/ | pytest suite, its input decks in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| layout/ | the KLayout script that draws velin_core, and our own check of two kit rules (LU.b and wide-line spacing) |
+| benches/ | ngspice testbenches: startup, line, tc, psrr, stb, model, rsel, restart, skew, and core for the drawn core alone |
+| model/ | Verilog-A model of velin_ref, compiled by `make osdi` |
+| velin/ | raw-file reading, measurements, the post scripts of the benches, the hinted AC runs of psrr and stb, and the model bench |
+| sweeps/ | configurations of the runs outside CI |
+| tests/ | pytest suite, its inputs in tests/cases/, planted faults in tests/faults/ |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| doc/ | design review, design notes and the layout picture |
