@@ -52,7 +52,7 @@ SWEEPS := sweeps/velin_sweeps.toml
 CROSSINGS := sweeps/velin_crossings_all.toml
 JOBS ?= 3
 
-.PHONY: decompose step crossings mismatch
+.PHONY: decompose step crossings mismatch datasheet
 
 # PSRR at 1 kHz split by device group
 decompose:
@@ -71,3 +71,28 @@ mismatch:
 	mkdir -p build/mismatch
 	set -o pipefail; signoff sim $(CONFIG) startup --corner tt --samples 300 -j $(JOBS) --out build/mismatch/startup 2>&1 | tee build/mismatch/startup_tt.log
 	set -o pipefail; signoff sim $(CONFIG) line --corner slow_cold --samples 300 -j $(JOBS) --out build/mismatch/line 2>&1 | tee build/mismatch/line_slow_cold.log
+
+# Datasheet runs, each into its own folder under build/datasheet with the
+# command, commit and run time beside it, then the plots and the table of
+# doc/datasheet
+DATASHEET := build/datasheet
+DATASHEET_CONFIG := sweeps/velin_datasheet.toml
+
+define datasheet_run
+	mkdir -p $(DATASHEET)
+	set -o pipefail; start=$$(date +%s); \
+	signoff sim $(2) --out $(DATASHEET)/$(1) -j $(JOBS) 2>&1 | tee $(DATASHEET)/$(1).log; \
+	printf 'command = "signoff sim %s"\ncommit = "%s"\nseconds = %d\n' '$(2)' \
+		"$$(git describe --always --dirty)" $$(( $$(date +%s) - start )) > $(DATASHEET)/$(1)/run.toml
+endef
+
+datasheet: setup gds
+	$(call datasheet_run,tc,$(CONFIG) tc)
+	$(call datasheet_run,tc_crossings,signoff/velin_crossings.toml tc)
+	$(call datasheet_run,psrr,$(CONFIG) psrr)
+	$(call datasheet_run,stb,$(CONFIG) stb)
+	$(call datasheet_run,tt,$(CONFIG) startup rsel --corner tt --samples 30)
+	$(call datasheet_run,noise,$(DATASHEET_CONFIG) noise)
+	$(call datasheet_run,powerdown,$(DATASHEET_CONFIG) powerdown)
+	$(call datasheet_run,idd_vdd,$(DATASHEET_CONFIG) idd_vdd --corner tt)
+	$(PYTHON) -m velin.datasheet $(DATASHEET)

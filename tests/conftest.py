@@ -16,6 +16,7 @@ DECKS = {
     "loopgain_two_pole.cir": ["loopgain.raw"],
     "hint_fixture.cir": ["hint_op.raw", "hint_settle.raw"],
     "model_fixture.cir": ["model_fixture.raw", "model_half.raw"],
+    "noise_fixture.cir": ["noise_spectrum.raw", "noise_fixture.log"],
 }
 
 _ERROR_LINE = re.compile(r"^\s*error\b", re.IGNORECASE | re.MULTILINE)

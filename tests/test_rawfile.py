@@ -354,3 +354,19 @@ def test_bad_variable_list(tmp_path, raw_dir, name, old, new, message):
     assert path.read_bytes() != blob
     with pytest.raises(RawFileError, match=message):
         read_raw(path)
+
+
+@pytest.mark.parametrize("name", ["tran_bin.raw", "tran_asc.raw", "multi_bin.raw"])
+def test_repeated_name_is_numbered_on_request(tmp_path, raw_dir, name):
+    original = read_raw(raw_dir / name)
+    path = tmp_path / name
+    path.write_bytes((raw_dir / name).read_bytes().replace(b"\t2\tv(out)\t", b"\t2\tv(in)\t", 1))
+    with pytest.raises(RawFileError, match="duplicate variable names"):
+        read_raw(path)
+    plots = read_raw(path, number_duplicates=True)
+    assert len(plots) == len(original)
+    assert plots[0].names[1:3] == ["v(in)", "v(in) (2)"]
+    assert np.array_equal(plots[0].vector("v(in)"), original[0].vector("v(in)"))
+    assert np.array_equal(plots[0].vector("v(in) (2)"), original[0].vector("v(out)"))
+    for plot, before in zip(plots[1:], original[1:]):
+        assert np.array_equal(plot.vector("v(out)"), before.vector("v(out)"))

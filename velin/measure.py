@@ -250,3 +250,51 @@ def phase_margin_deg(freq, loop_gain):
 def gain_crossover_hz(freq, loop_gain):
     """Highest frequency at which |T| crosses 1 (the loop bandwidth)."""
     return max(f_cross for f_cross, _ in unity_crossings(freq, loop_gain))
+
+
+# NOISE
+
+def _density(freq, density, name="density"):
+    freq = _frequency(freq)
+    density = _real_array(density, name)
+    _same_length(("freq", freq), (name, density))
+    if np.any(density < 0):
+        raise ValueError(f"{name} is negative at some frequency")
+    return freq, density
+
+
+def density_at(freq, density, at_hz):
+    """Noise density at at_hz, interpolated as a power law between points."""
+    freq, density = _density(freq, density)
+    if not freq[0] <= at_hz <= freq[-1]:
+        raise ValueError(f"at_hz={at_hz:g} is outside the sweep {freq[0]:g}..{freq[-1]:g} Hz")
+    if np.any(density == 0):
+        return float(np.interp(np.log10(at_hz), np.log10(freq), density))
+    return float(10 ** np.interp(np.log10(at_hz), np.log10(freq), np.log10(density)))
+
+
+def integrated_rms(freq, density, f_low, f_high):
+    """RMS of a noise density (per root hertz) from f_low to f_high.
+
+    The power density is taken as a power law between points, which is exact
+    for white and 1/f noise and is what ngspice's own integration assumes.
+    """
+    freq, density = _density(freq, density)
+    if not freq[0] <= f_low < f_high <= freq[-1]:
+        raise ValueError(f"band {f_low:g}..{f_high:g} Hz is not inside the sweep {freq[0]:g}..{freq[-1]:g} Hz")
+    inside = (freq > f_low) & (freq < f_high)
+    edges = np.array([density_at(freq, density, f_low), density_at(freq, density, f_high)])
+    freq = np.concatenate(([f_low], freq[inside], [f_high]))
+    power = np.concatenate(([edges[0]], density[inside], [edges[1]])) ** 2
+
+    total = 0.0
+    for f1, f2, p1, p2 in zip(freq[:-1], freq[1:], power[:-1], power[1:]):
+        if p1 == 0 or p2 == 0:
+            total += 0.5 * (p1 + p2) * (f2 - f1)
+            continue
+        slope = np.log(p2 / p1) / np.log(f2 / f1)
+        if abs(slope + 1) < 1e-9:
+            total += p1 * f1 * np.log(f2 / f1)
+        else:
+            total += p1 * f1 / (slope + 1) * ((f2 / f1) ** (slope + 1) - 1)
+    return float(np.sqrt(total))

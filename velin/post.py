@@ -111,11 +111,12 @@ def line():
     figure("lowv_dev_pct", abs(at_low - at_high) / at_high * 100)
 
 
-def tc():
-    plots = read_raw(run_file("tc.raw"))
+def tc_curves(path):
+    """Temperatures and the settled VREF of each range at each, from the tc
+    bench's raw file, keyed as its figures."""
     temps = []
     curves = {"tc_ppm": [], "tc_045_ppm": []}
-    for plot in plots:
+    for plot in read_raw(path):
         words = plot.title.split()
         if len(words) != 2 or words[0] != "temp":
             raise ValueError(f"plot title {plot.title!r} does not give the temperature")
@@ -129,8 +130,13 @@ def tc():
             # Raises if VREF is still moving at the end of the record.
             measure.settle_time(t, vref, 1e-4)
             curves[label].append(mean_between(t, vref, t[-1] - 5e-6, t[-1]))
-    if min(temps) > -20 or max(temps) < 85:
-        raise ValueError(f"the sweep covers {min(temps):g} to {max(temps):g} C, not -20 to 85 C")
+    if not temps or min(temps) > -20 or max(temps) < 85:
+        raise ValueError(f"the sweep in {path} does not cover -20 to 85 C")
+    return temps, curves
+
+
+def tc():
+    temps, curves = tc_curves(run_file("tc.raw"))
     for label, values in curves.items():
         figure(label, measure.box_tc_ppm(temps, values))
 
@@ -185,7 +191,90 @@ def skew():
         figure(label, worst * 1e6)
 
 
-BENCHES = {function.__name__: function for function in (startup, line, tc, rsel, restart, skew)}
+# DATASHEET BENCHES
+
+RANGES = (("075", "low", WINDOW_075), ("045", "high", WINDOW_045))
+SUPPLY_RANGE = (1.08, 1.32)
+EN_FALLS = 100e-6
+POWERDOWN_WINDOW = 1e-3
+POWERDOWN_BAND = 0.1
+
+
+def powerdown():
+    plot, t = tran(run_file("powerdown.raw"))
+    temp = corner_temp()
+    end = t[-1]
+    for label, suffix, window in RANGES:
+        vref = plot.vector(f"v(vref_{suffix})").real
+        supply = -plot.vector(f"i(vsup_{suffix})").real
+        r1_drop = r1_drop_of(plot, f"xdut_{suffix}.")
+        check_started(f"{label} before EN falls", value_at(t, r1_drop, EN_FALLS), value_at(t, vref, EN_FALLS),
+                      temp, window)
+        figure(f"idd_pd_{label}_1ms_na", value_at(t, supply, EN_FALLS + 1e-3) * 1e9)
+        figure(f"idd_pd_{label}_na", mean_between(t, supply, end - POWERDOWN_WINDOW, end) * 1e9)
+        figure(f"vref_pd_{label}_mv", mean_between(t, vref, end - POWERDOWN_WINDOW, end) * 1e3)
+        # Raises if the current still moves by 5 % over the last tenth of the record.
+        figure(f"pd_settle_{label}_ms", measure.settle_time(t, supply, POWERDOWN_BAND, t_start=EN_FALLS) * 1e3)
+
+
+def supply_sweep(path, temp_c):
+    """For each supply level of the idd_vdd bench: the level, and per range
+    the settled supply current, VREF, and whether the cell started."""
+    points = []
+    for plot in read_raw(path):
+        words = plot.title.split()
+        if len(words) != 2 or words[0] != "vdd":
+            raise ValueError(f"plot title {plot.title!r} does not give the supply level")
+        t = plot.scale.real
+        point = {"vdd": float(words[1])}
+        for label, suffix, window in RANGES:
+            vref = plot.vector(f"v(vref_{suffix})").real
+            supply = -plot.vector(f"i(vsup_{suffix})").real
+            point[f"vref_{label}"] = mean_between(t, vref, t[-1] - 5e-6, t[-1])
+            point[f"idd_{label}"] = mean_between(t, supply, t[-1] - 10e-6, t[-1])
+            try:
+                check_started(label, r1_drop_of(plot, f"xdut_{suffix}.")[-1], vref[-1], temp_c, window)
+                measure.settle_time(t, vref, 1e-4)
+                point[f"started_{label}"] = True
+            except (NotStarted, ValueError):
+                point[f"started_{label}"] = False
+        points.append(point)
+    if not points:
+        raise ValueError(f"{path} holds no supply level")
+    return sorted(points, key=lambda point: point["vdd"])
+
+
+def level_tag(level):
+    return f"{level:.2f}".replace(".", "v")
+
+
+def idd_vdd():
+    points = supply_sweep(run_file("idd_vdd.raw"), corner_temp())
+    levels = [point["vdd"] for point in points]
+    for needed in (SUPPLY_RANGE[0], 1.2, SUPPLY_RANGE[1]):
+        if not any(abs(level - needed) < 1e-9 for level in levels):
+            raise ValueError(f"the sweep has no point at {needed} V")
+    for label, _, _ in RANGES:
+        for point in points:
+            inside = SUPPLY_RANGE[0] - 1e-9 <= point["vdd"] <= SUPPLY_RANGE[1] + 1e-9
+            if inside and not point[f"started_{label}"]:
+                raise NotStarted(f"{label}: the cell has not started and settled at {point['vdd']:g} V")
+        by_level = {round(point["vdd"], 6): point for point in points}
+        for level in (SUPPLY_RANGE[0], 1.2, SUPPLY_RANGE[1]):
+            figure(f"idd_{label}_{level_tag(level)}_ua", by_level[level][f"idd_{label}"] * 1e6)
+            figure(f"vref_{label}_{level_tag(level)}_v", by_level[level][f"vref_{label}"])
+        low, high = by_level[SUPPLY_RANGE[0]], by_level[SUPPLY_RANGE[1]]
+        figure(f"line_{label}_mv_per_v", (high[f"vref_{label}"] - low[f"vref_{label}"])
+               / (SUPPLY_RANGE[1] - SUPPLY_RANGE[0]) * 1e3)
+        lowest = levels[-1]
+        for point in reversed(points):
+            if not point[f"started_{label}"]:
+                break
+            lowest = point["vdd"]
+        figure(f"lowest_vdd_{label}_v", lowest)
+
+
+BENCHES = {function.__name__: function for function in (startup, line, tc, rsel, restart, skew, powerdown, idd_vdd)}
 
 
 def dispatch(module, benches, argv):

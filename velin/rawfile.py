@@ -1,4 +1,6 @@
+import os
 import re
+import tempfile
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -56,15 +58,30 @@ _BINARY_MARKER = re.compile(rb"^binary:\r?\n", re.MULTILINE | re.IGNORECASE)
 _TRUNCATION = ("end of file encountered too early", "not enough data")
 
 
-def read_raw(path):
+def read_raw(path, number_duplicates=False):
     """Read every plot of an ngspice raw file (binary or ASCII).
 
     Raises RawFileError for a missing or unreadable file, a header that does
     not parse, a plot with no points, or data that disagree with the header.
+    A plot that names a vector twice is refused, unless number_duplicates
+    is set: then the second is read as "NAME (2)", the third "NAME (3)".
     """
     blob = _load(path)
+    if not number_duplicates:
+        return _read(path, path, blob)
+    numbered = _numbered(blob)
+    if numbered == blob:
+        return _read(path, path, blob)
+    with tempfile.TemporaryDirectory() as folder:
+        copy = os.path.join(folder, os.path.basename(str(path)))
+        with open(copy, "wb") as handle:
+            handle.write(numbered)
+        return _read(path, copy, numbered)
+
+
+def _read(path, source, blob):
     try:
-        raw = RawRead(path, traces_to_read=None, dialect="ngspice", verbose=False)
+        raw = RawRead(source, traces_to_read=None, dialect="ngspice", verbose=False)
         _check_plots(path, blob, raw.plots)
         return [_convert(plot) for plot in raw.plots]
     except RawFileError:
@@ -186,6 +203,39 @@ def _describe(error):
     if any(phrase in text.lower() for phrase in _TRUNCATION):
         return f"{where}truncated ({text})"
     return f"{where}refused by spicelib ({text})"
+
+
+# REPEATED NAMES
+# The kit's PSP103 names two flicker sources of each MOS "flicker", so a
+# noise run that keeps every device's sources writes that name twice, and
+# spicelib cannot read the file at all. Only the header's text changes here;
+# the data and the counts that the checks walk are the same.
+
+_VARIABLE_LINE = re.compile(rb"^(\t\d+\t)([^\t\r\n]+)(\t.*)$")
+
+
+def _numbered(blob):
+    lines = blob.split(b"\n")
+    output, seen, in_variables, in_data = [], {}, False, False
+    for line in lines:
+        if line.startswith(b"Title:"):
+            seen, in_variables, in_data = {}, False, False
+        if in_data:
+            output.append(line)
+            continue
+        if in_variables:
+            match = _VARIABLE_LINE.match(line)
+            if match:
+                key = match.group(2).lower()
+                seen[key] = seen.get(key, 0) + 1
+                if seen[key] > 1:
+                    line = match.group(1) + match.group(2) + b" (%d)" % seen[key] + match.group(3)
+            elif _DATA_MARKER.match(line + b"\n"):
+                in_variables, in_data = False, line.lower().startswith(b"binary")
+        elif line.lower().startswith(b"variables:"):
+            in_variables = True
+        output.append(line)
+    return b"\n".join(output)
 
 
 # CONVERSION

@@ -1,0 +1,41 @@
+import pytest
+
+from velin import datasheet
+
+
+def write_run(root, name, figures=None):
+    folder = root / name
+    folder.mkdir(parents=True)
+    (folder / "run.toml").write_text('command = "signoff sim x.toml tc"\ncommit = "abc1234"\nseconds = 12\n')
+    for corner, text in (figures or {}).items():
+        corner_folder = folder / "spec" / "tc" / corner
+        corner_folder.mkdir(parents=True)
+        (corner_folder / "post.log").write_text(text)
+    return datasheet.Run(name, str(root))
+
+
+def test_run_without_stamp_fails(tmp_path):
+    (tmp_path / "tc").mkdir()
+    with pytest.raises(datasheet.DatasheetError, match="run.toml is missing"):
+        datasheet.Run("tc", str(tmp_path))
+
+
+def test_printed_figures_and_caption(tmp_path):
+    run = write_run(tmp_path, "tc", {"tt": "note: started\ntc_ppm = 29.9\ntc_045_ppm = 37.1\n"})
+    assert run.figures("tc", "tt") == {"tc_ppm": 29.9, "tc_045_ppm": 37.1}
+    assert run.caption(["tt"]) == "velin/datasheet.py from `signoff sim x.toml tc`, tt, commit abc1234"
+
+
+def test_corner_that_did_not_run_fails(tmp_path):
+    run = write_run(tmp_path, "tc", {"tt": "tc: not settled\n"})
+    with pytest.raises(datasheet.DatasheetError, match="no figures"):
+        run.figures("tc", "tt")
+    with pytest.raises(datasheet.DatasheetError, match="did not run at slow_cold"):
+        run.figures("tc", "slow_cold")
+
+
+@pytest.mark.parametrize("name, unit", [("noise_075_1hz_uv", "uV/√Hz"), ("noise_075_band_uv", "uV rms"),
+                                        ("line_075_mv_per_v", "mV/V"), ("idd_pd_075_na", "nA"),
+                                        ("vref_045_1v08_v", "V"), ("rppd_thermal_ratio", "")])
+def test_units_from_names(name, unit):
+    assert datasheet.unit_of(name) == unit
