@@ -458,22 +458,51 @@ circuit with 196 npn13G2 devices per copy, and the raw file keeps every one.
   node 41.6 us into the run, and the run stopped with "timestep too
   small". 200 ns is kept.
 
-RSEL settling at slow_cold
---------------------------
+RSEL settling after the range change
+------------------------------------
 
-The stretch row for RSEL settling (0.1 % within 20 us) reads 20.87 us at
-slow_cold on the extracted core, for the step from the 0.45 V range back
-to 0.75 V (``signoff sim signoff/velin.toml rsel --corner slow_cold``,
-commit e86a298). The step the other way takes 11.55 us, and tt and
-fast_hot settle within 16 us.
+The stretch row for RSEL settling (0.1 % within 20 us) misses at every
+corner, always on the step from the 0.45 V range back to 0.75 V. The CI
+run on commit 4942e27 (extracted core) gives the figures below, in us.
 
-- Cause: in the 0.45 V range the output units have more V_SD than the
-  core units can be given, so the servo drives CAS to its rail (-29 mV at
-  slow_cold). When RSEL falls, DB stays at 0.667 V for 15 to 20 us while
-  the servo's second stage leaves the rail, and VREF follows only then.
-- Not mended. A clamp that keeps CAS off its rail would change the servo
-  loop and its margins at every corner, and the row is a stretch row that
-  gates nothing. It stands in the pending list with its figure.
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - tt
+     - slow_cold
+     - fast_hot
+     - ff, high-sheet rppd, 1.08 V
+     - ss, low-sheet rppd, 1.08 V, 85 °C
+   * - 0.75 V to 0.45 V
+     - 12.95
+     - 11.54
+     - 11.56
+     - 9.94
+     - 15.68
+   * - 0.45 V to 0.75 V
+     - 20.73
+     - 20.87
+     - 21.52
+     - 24.07
+     - 16.24
+
+- Cause, traced at slow_cold with every node saved: in the 0.45 V range the
+  output units have more V_SD than the core units can be given, so the
+  servo drives CAS to its rail (-29 mV) and its first-stage output to VDD.
+  When RSEL falls at 100 us, VREF reaches 0.769 V by 110 us, but the first
+  stage must slew back to the point where the second stage conducts, and
+  CAS only leaves its rail at about 113 us. DB stays at 0.667 V until
+  then, and VREF makes its last 1.4 % only once the cascodes work again.
+- Before the servo the same row read 15.1, 15.7 and 14.2 us at tt,
+  slow_cold and fast_hot (schematic, the sign-off run recorded in the
+  README at commit dd33ac1). The servo that mended the PSRR made it
+  slower.
+- Not mended. An anti-windup clamp on the servo's first stage, or a
+  switch that parks it near its working point while RSEL is high, would
+  change the servo loop and the 0.45 V range's supply rejection at every
+  corner. The row is a stretch row that gates nothing, and it stands in the
+  pending list with its figures.
 
 Behavioural model
 -----------------

@@ -24,28 +24,41 @@ Besides the transistor netlists, velin-ref has a Verilog-A model in `model/velin
 
 ## Results
 
-All figures come from the schematic with estimated wire loads, in one run of `signoff run signoff/velin.toml` on the commit that carries this table (its table is left in build/signoff/velin/spec/table.md). None comes from an extracted layout, so the rows that the specification states on the extracted core are marked schematic only.
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit 4942e27, with an empty HOME (23 min 39 s on eight cores), unless a note says otherwise. In every run velin_core is its layout extracted by Magic with wire capacitance, and the mirror, servo and start-up are schematics. signoff's table labels every row "on the schematic", although the velin_core in each run's netlist (its cells.spice) is the extraction. The specification's rows on the extracted core (TC, PSRR, phase margin and the TC stretch) are judged on it. The model row compares the Verilog-A model with that same circuit.
 
 | Row | Specification | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| VREF, 0.75 V range | 0.7425 to 0.7575 V at tt, 0.66 to 0.84 V | 0.7497 V | 0.7791 V | 0.7152 V | met |
-| VREF, 0.45 V range | 0.4455 to 0.4545 V at tt, 0.396 to 0.504 V | 0.4491 V | 0.4727 V | 0.4251 V | met |
-| TC, box method, 0.75 V range | ≤ 100 ppm/°C (stretch ≤ 40 at tt) | 29.9 | 50.2 | 34.7 | met, schematic only |
-| TC, box method, 0.45 V range | ≤ 100 ppm/°C | 37.1 | 23.5 | 53.3 | met, schematic only |
-| VREF spread, 30 seeds | sigma/mean ≤ 1.5 % at tt | 1.23 % | | | met |
-| Low-voltage deviation, 30 seeds, worst | ≤ 1 % at slow_cold | | 0.33 % | | met |
-| PSRR at 1 kHz, worse range | ≥ 40 dB | 39.3 dB | 31.0 dB | 48.0 dB | missed, pending (*) |
-| Phase margin, amplifier loop | ≥ 50° | 54.1° | 54.3° | 56.8° | met, schematic only (*) |
-| Start-up, 1 % of final | ≤ 100 us | 43.8 us | 49.7 us | 43.5 us | met |
-| Supply current | ≤ 12 uA at tt | 8.36 uA | | | met |
-| RSEL settling to 0.1 % | ≤ 20 us (stretch) | 15.1 us | 15.7 us | 14.2 us | met |
-| Model against transistors | ≤ 1.5 mV | 0.052 mV | 0.016 mV | 0.195 mV | met (†) |
+| VREF, 0.75 V range | 0.7425 to 0.7575 V at tt, 0.66 to 0.84 V | 0.74727 V | 0.78027 V | 0.70922 V | met |
+| VREF, 0.45 V range | 0.4455 to 0.4545 V at tt, 0.396 to 0.504 V | 0.44643 V | 0.47153 V | 0.42048 V | met |
+| TC, box method, 0.75 V range | ≤ 100 ppm/°C | 30.4 | 35.7 | 39.3 | met, extracted core |
+| TC, box method, 0.45 V range | ≤ 100 ppm/°C | 25.3 | 30.6 | 39.0 | met, extracted core |
+| TC at tt (stretch) | ≤ 40 ppm/°C | 30.4 | | | met, extracted core |
+| VREF spread, 30 seeds | sigma/mean ≤ 1.5 % at tt | 1.22 % | | | met |
+| Low-voltage deviation, 30 seeds, worst | ≤ 1 % at slow_cold | | 0.046 % | | met |
+| PSRR at 1 kHz, worse range | ≥ 40 dB | 54.3 dB | 48.5 dB | 51.1 dB | met, extracted core |
+| Phase margin, amplifier loop | ≥ 50° | 64.0° | 67.7° | 61.3° | met, extracted core |
+| Start-up, 1 % of final | ≤ 100 us | 45.3 us | 51.5 us | 44.2 us | met |
+| Supply current | ≤ 12 uA at tt | 8.87 uA | | | met |
+| RSEL settling to 0.1 %, worse step (stretch) | ≤ 20 us | 20.7 us | 20.9 us | 21.5 us | missed, pending |
+| Model against transistors, -20 to 85 °C, both ranges | ≤ 1.5 mV | 0.052 mV | 0.016 mV | 0.195 mV | met |
 
-(†) From `signoff sim signoff/velin.toml model` at each corner on commit c7f5930 (Design notes, section "Behavioural model").
+The project adds its own rows, all met in the same run against 50° or 100 us:
 
-(*) From `signoff sim signoff/velin.toml stb` and `... psrr` on the commit that carries this table, after both benches moved to a Newton operating point hinted by a settled start-up. The operating point that ngspice reaches by its transient method gave a loop gain that a time-domain step does not reproduce (Design notes, section "AC runs from a transient operating point").
+| Row | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Phase margin, ctat loop | 87.0° | 87.7° | 86.3° |
+| Phase margin, cascode servo loop | 65.5° | 72.2° | 66.1° |
+| Restart after GP is held at VSS | 32.6 us | 22.2 us | 19.9 us |
+| Restart after EN goes high | 33.7 us | 42.6 us | 33.1 us |
+| Restart after a 10 us dip to 0.9 V | 18.9 us | 14.4 us | 19.3 us |
+| Restart after CAS is held at VDD | 20.4 us | 16.8 us | 30.0 us |
+| Worst of start-up and restarts, A sink 5.5 % strong | 47.2 us | 53.4 us | 46.6 us |
+| Worst of start-up and restarts, B sink 5.5 % strong | 47.4 us | 52.8 us | 47.6 us |
+| Model VREF at 27 °C, 0.75 V range | 0.74728 V | | |
 
-The project adds its own rows, all met in the same run: the ctat loop phase margin (86.5° or more), restart after GP is held at VSS, after EN toggles and after a supply dip to 0.9 V (46.6 us at most), and the same start-up and restarts with the A or B sink 5.5 % stronger (51.1 us at most), against 100 us. The PSRR row is missed and stands in `signoff/pending` with the other open items, and CI prints that list. The planted faults are caught: the 1:7 Q2 array by vref_tt and by the model's VREF at 27 °C (model_vref_tt, 0.7199 V against 0.7425 to 0.7575 V), and the Miller capacitor at a tenth by pm (-40.0°, -52.8° and -26.6°).
+Two crossings of the ranges run in CI as their own configuration (schematic throughout). With ff devices and high-sheet rppd at 1.08 V and 27 °C, VREF reads 0.66213 V and 0.40010 V, start-up 48.8 us, PSRR 49.1 dB, phase margins 66.8° and 69.2°. With ss devices and low-sheet rppd at 1.08 V and 85 °C, VREF reads 0.83847 V and 0.49659 V, start-up 49.3 us, PSRR 43.0 dB, phase margins 62.1° and 80.6°. The TC rows miss at the first of them, where VREF falls below its window at 64 °C and above (103.0 ppm/°C, box method by hand on the run's raw file). They stand in `signoff/pending`, and the design notes give the reason.
+
+All four planted faults are caught: the 1:7 Q2 array by vref_tt (0.71991 V) and by the model's VREF (0.71993 V), the Miller capacitor at a tenth by pm (-37.8° to -18.6°), and a shorted R1 unit in the drawn core by the core's resistor-ratio row. The velin and velin_core configurations end SIGNOFF PASS, and velin_crossings ends SIGNOFF OPEN on its two TC rows. CI prints `signoff/pending` at its end.
 
 ## Ports
 
