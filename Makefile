@@ -73,8 +73,9 @@ mismatch:
 	set -o pipefail; signoff sim $(CONFIG) line --corner slow_cold --samples 300 -j $(JOBS) --out build/mismatch/line 2>&1 | tee build/mismatch/line_slow_cold.log
 
 # Datasheet runs, each into its own folder under build/datasheet with the
-# command, commit and run time beside it, then the plots and the table of
-# doc/datasheet
+# command, commit, exit status and run time beside it, then the plots and the
+# table of doc/datasheet. A failed run does not stop the others; the
+# datasheet script marks it and exits non-zero.
 DATASHEET := build/datasheet
 DATASHEET_CONFIG := sweeps/velin_datasheet.toml
 
@@ -82,8 +83,9 @@ define datasheet_run
 	mkdir -p $(DATASHEET)
 	set -o pipefail; start=$$(date +%s); \
 	signoff sim $(2) --out $(DATASHEET)/$(1) -j $(JOBS) 2>&1 | tee $(DATASHEET)/$(1).log; \
-	printf 'command = "signoff sim %s"\ncommit = "%s"\nseconds = %d\n' '$(2)' \
-		"$$(git describe --always --dirty)" $$(( $$(date +%s) - start )) > $(DATASHEET)/$(1)/run.toml
+	status=$$?; \
+	printf 'command = "signoff sim %s"\ncommit = "%s"\nstatus = %d\nseconds = %d\n' '$(2)' \
+		"$$(git describe --always --dirty)" $$status $$(( $$(date +%s) - start )) > $(DATASHEET)/$(1)/run.toml
 endef
 
 datasheet: setup gds

@@ -6,7 +6,7 @@ from velin import datasheet
 def write_run(root, name, figures=None):
     folder = root / name
     folder.mkdir(parents=True)
-    (folder / "run.toml").write_text('command = "signoff sim x.toml tc"\ncommit = "abc1234"\nseconds = 12\n')
+    (folder / "run.toml").write_text('command = "signoff sim x.toml tc"\ncommit = "abc1234"\nstatus = 0\nseconds = 12\n')
     for corner, text in (figures or {}).items():
         corner_folder = folder / "spec" / "tc" / corner
         corner_folder.mkdir(parents=True)
@@ -26,9 +26,16 @@ def test_printed_figures_and_caption(tmp_path):
     assert run.caption(["tt"]) == "velin/datasheet.py from `signoff sim x.toml tc`, tt, commit abc1234"
 
 
-def test_corner_that_did_not_run_fails(tmp_path):
-    run = write_run(tmp_path, "tc", {"tt": "tc: not settled\n"})
-    with pytest.raises(datasheet.DatasheetError, match="no figures"):
+def test_failed_corner_gives_its_error(tmp_path):
+    run = write_run(tmp_path, "tc", {"tt": "tc: not settled\n", "fast_hot": "tc_ppm = 30\n"})
+    assert run.failure("tc", "tt") == "not settled"
+    assert run.figures("tc", "tt") == {}
+    assert run.failure("tc", "fast_hot") is None
+
+
+def test_corner_without_figures_or_error_fails(tmp_path):
+    run = write_run(tmp_path, "tc", {"tt": "note: nothing\n"})
+    with pytest.raises(datasheet.DatasheetError, match="neither figures nor an error"):
         run.figures("tc", "tt")
     with pytest.raises(datasheet.DatasheetError, match="did not run at slow_cold"):
         run.figures("tc", "slow_cold")

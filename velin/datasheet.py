@@ -3,10 +3,12 @@ import math
 import os
 import re
 import sys
+import textwrap
 import tomllib
 
 import numpy as np
 from matplotlib.figure import Figure
+from matplotlib.ticker import MaxNLocator
 
 from velin import measure, post
 from velin.noise import noise_plot
@@ -37,7 +39,7 @@ SAMPLES = 30
 
 UNITS = (("_mv_per_v", "mV/V"), ("hz_uv", "uV/√Hz"), ("band_uv", "uV rms"), ("_ppm", "ppm/°C"), ("_db", "dB"),
          ("_deg", "°"), ("_us", "us"), ("_ms", "ms"), ("_ua", "uA"), ("_na", "nA"), ("_mv", "mV"), ("_pct", "%"),
-         ("_hz", "Hz"), ("_v", "V"))
+         ("_khz", "kHz"), ("_hz", "Hz"), ("_v", "V"))
 
 _FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 
@@ -60,9 +62,10 @@ class Run:
         try:
             self.command = fields["command"]
             self.commit = fields["commit"]
+            self.status = int(fields["status"])
             self.seconds = int(fields["seconds"])
         except (KeyError, ValueError) as error:
-            raise DatasheetError(f"{stamp} lacks command, commit or seconds ({error})") from error
+            raise DatasheetError(f"{stamp} lacks command, commit, status or seconds ({error})") from error
         self.benches, self.corners = RUNS[name]
 
     def corner_folder(self, bench, corner):
@@ -74,18 +77,37 @@ class Run:
     def path(self, bench, corner, name):
         return os.path.join(self.corner_folder(bench, corner), name)
 
-    def figures(self, bench, corner):
-        """What the bench printed at the corner, as name = number lines."""
+    def output(self, bench, corner):
         folder = self.corner_folder(bench, corner)
-        values = {}
+        text = ""
         for log in ("post.log", "command.log"):
             path = os.path.join(folder, log)
             if os.path.isfile(path):
                 with open(path) as handle:
-                    values.update((name, float(value)) for name, value in _FIGURE.findall(handle.read()))
-        if not values:
-            raise DatasheetError(f"{folder} holds no figures, so the run failed there")
-        return values
+                    text += handle.read()
+        return text
+
+    def failure(self, bench, corner):
+        """The error that the bench's script gave at the corner, or where it
+        printed nothing, what signoff said of the corner in the run's log."""
+        output = self.output(bench, corner)
+        errors = re.findall(rf"^{bench}: (.+)$", output, re.MULTILINE)
+        if errors:
+            return errors[0]
+        if _FIGURE.search(output):
+            return None
+        log = self.folder + ".log"
+        if os.path.isfile(log):
+            with open(log) as handle:
+                said = re.findall(rf"^{bench} {corner}: (.+)$", handle.read(), re.MULTILINE)
+            if said:
+                return said[0]
+        raise DatasheetError(f"{self.corner_folder(bench, corner)} holds neither figures nor an error")
+
+    def figures(self, bench, corner):
+        """What the bench printed at the corner, as name = number lines."""
+        self.failure(bench, corner)
+        return {name: float(value) for name, value in _FIGURE.findall(self.output(bench, corner))}
 
     def source(self, bench, corner):
         with open(self.path(bench, corner, "cells.spice")) as handle:
@@ -113,8 +135,9 @@ def new_figure(rows=1):
 
 
 def save(figure, name, caption):
-    figure.text(0.01, 0.01, caption, fontsize=6, color="0.3")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    lines = textwrap.wrap(caption, 130)
+    figure.text(0.01, 0.01, "\n".join(lines), fontsize=6, color="0.3")
+    figure.tight_layout(rect=(0, 0.025 + 0.022 * len(lines), 1, 1))
     path = os.path.join(OUTPUT_FOLDER, name)
     figure.savefig(path, dpi=100, metadata={"Software": "velin/datasheet.py"}, pil_kwargs={"optimize": True})
     return path
@@ -128,22 +151,34 @@ def style(axis, xlabel=None, ylabel=None, log_x=False):
     if ylabel:
         axis.set_ylabel(ylabel, fontsize=8)
     axis.tick_params(labelsize=7)
-    axis.grid(True, which="both", linewidth=0.3)
+    axis.grid(True, linewidth=0.3)
+
+
+def legend_right(axis, **options):
+    axis.legend(fontsize=6, loc="upper left", bbox_to_anchor=(1.01, 1), borderaxespad=0, **options)
+
+
+def corners_run(run, bench):
+    """The corners at which the bench ran through; a failed one is left out
+    of a plot and listed in figures.md."""
+    return [corner for corner in run.corners if run.failure(bench, corner) is None]
 
 
 def vref_temperature(main, crossings, table):
     figure, axes = new_figure(2)
     for run, dashes in ((main, "-"), (crossings, "--")):
         for corner in run.corners:
-            temps, curves = post.tc_curves(run.path("tc", corner, "tc.raw"))
+            # A corner whose VREF leaves the post script's window is still drawn, and marked.
+            temps, curves = post.tc_curves(run.path("tc", corner, "tc.raw"), check_windows=False)
+            name = f"{corner} (failed)" if run.failure("tc", corner) else corner
             for axis, (label, key) in zip(axes, (("075", "tc_ppm"), ("045", "tc_045_ppm"))):
-                axis.plot(temps, curves[key], dashes, marker=".", color=COLOURS[corner], label=corner)
+                axis.plot(temps, curves[key], dashes, marker=".", color=COLOURS[corner], label=name)
                 table.add(run, "tc", corner, f"vref_{label}_min_v", min(curves[key]))
                 table.add(run, "tc", corner, f"vref_{label}_max_v", max(curves[key]))
     for axis, (_, _, title) in zip(axes, RANGES):
         style(axis, ylabel=f"VREF, {title} (V)")
     style(axes[-1], xlabel="Temperature (°C)")
-    axes[0].legend(fontsize=6, ncol=5, loc="lower center")
+    legend_right(axes[0])
     axes[0].set_title("VREF against temperature (dashed: crossings, schematic)", fontsize=9)
     return save(figure, "vref_temperature.png", f"{main.caption()}; {crossings.caption()}")
 
@@ -151,26 +186,26 @@ def vref_temperature(main, crossings, table):
 def psrr(run, table):
     figure, axes = new_figure()
     axis = axes[0]
-    for corner in run.corners:
+    for corner in corners_run(run, "psrr"):
         plot = find_plot(read_raw(run.path("psrr", corner, "psrr.raw")), "ac")
         freq = plot.scale.real
         for (label, suffix, title), dashes in zip(RANGES, ("-", "--")):
             response = plot.vector(f"v(vref_{suffix})") / plot.vector(f"v(vdd_{suffix})")
             axis.plot(freq, -20 * np.log10(np.abs(response)), dashes, color=COLOURS[corner],
-                      label=f"{corner}, {title}")
+                      label=corner if label == "075" else None)
             for at_hz, name in ((100.0, "100hz"), (10e3, "10khz"), (100e3, "100khz")):
                 value = measure.psrr_db(plot.scale, plot.vector(f"v(vref_{suffix})"),
                                         plot.vector(f"v(vdd_{suffix})"), at_hz)
                 table.add(run, "psrr", corner, f"psrr_{label}_{name}_db", value)
     style(axis, "Frequency (Hz)", "PSRR (dB)", log_x=True)
-    axis.legend(fontsize=6, ncol=2)
+    legend_right(axis, title="solid: 0.75 V\ndashed: 0.45 V", title_fontsize=6)
     axis.set_title("Supply rejection, supply fed through 10 Ω", fontsize=9)
     return save(figure, "psrr.png", run.caption())
 
 
 def loop_gain(run, table):
     figure, axes = new_figure(2)
-    for corner in run.corners:
+    for corner in corners_run(run, "stb"):
         plots = read_raw(run.path("stb", corner, "stb.raw"))
         voltage_run, current_run = find_plot(plots, "ac", 0), find_plot(plots, "ac", 1)
         gain = measure.loop_gain_tian(voltage_run.vector("v(gpo)"), voltage_run.vector("i(vprobe_gp)"),
@@ -178,26 +213,29 @@ def loop_gain(run, table):
         freq = voltage_run.scale.real
         axes[0].plot(freq, 20 * np.log10(np.abs(gain)), color=COLOURS[corner], label=corner)
         axes[1].plot(freq, np.degrees(np.unwrap(np.angle(gain))), color=COLOURS[corner])
-        table.add(run, "stb", corner, "loop_gain_dc_db", 20 * math.log10(abs(gain[0])))
+        table.add(run, "stb", corner, "loop_gain_10hz_db", 20 * math.log10(abs(gain[0])))
         table.add(run, "stb", corner, "crossover_khz", measure.gain_crossover_hz(voltage_run.scale, gain) / 1e3)
     style(axes[0], ylabel="|T| (dB)", log_x=True)
     style(axes[1], "Frequency (Hz)", "Phase of T (°)", log_x=True)
     axes[0].axhline(0, color="0.5", linewidth=0.5)
     axes[1].axhline(-180, color="0.5", linewidth=0.5)
-    axes[0].legend(fontsize=6)
+    legend_right(axes[0])
     axes[0].set_title("Amplifier loop gain, opened at GP", fontsize=9)
     return save(figure, "loop_gain.png", run.caption())
 
 
-def transients(run):
+def transients(run, table):
     paths = []
     for bench, name, title, events in (
             ("startup", "startup.png", "Start-up from a 10 us supply ramp, tt", ()),
             ("rsel", "rsel.png", "RSEL high at 60 us, low at 100 us, tt", (60e-6, 100e-6))):
         plot, t = post.tran(run.path(bench, "tt", f"{bench}.raw"))
+        vref = plot.vector("v(vref)").real
+        if bench == "startup":
+            table.add(run, bench, "tt", "vref_peak_v", float(vref.max()))
         figure, axes = new_figure()
         axis = axes[0]
-        axis.plot(t * 1e6, plot.vector("v(vref)").real, color=COLOURS["tt"])
+        axis.plot(t * 1e6, vref, color=COLOURS["tt"])
         for when in events:
             axis.axvline(when * 1e6, color="0.5", linewidth=0.5)
         style(axis, "Time (us)", "VREF (V)")
@@ -226,6 +264,7 @@ def spread(run, table):
     figure, axes = new_figure()
     axis = axes[0]
     axis.hist(values * 1e3, bins=12, color=COLOURS["tt"], edgecolor="white")
+    axis.yaxis.set_major_locator(MaxNLocator(integer=True))
     style(axis, "VREF (mV)", "Samples")
     axis.set_title(f"VREF over {SAMPLES} mismatch samples at tt, 0.75 V range: "
                    f"sigma/mean {sigma_over_mean:.2%}", fontsize=9)
@@ -246,7 +285,7 @@ def spread_row(run):
 
 def noise_density(run):
     figure, axes = new_figure(2)
-    for corner in run.corners:
+    for corner in corners_run(run, "noise"):
         for axis, (label, _, _) in zip(axes, RANGES):
             plot = noise_plot(run.path("noise", corner, f"noise_{label}.raw"))
             dashes = "-" if corner in MAIN_CORNERS else "--"
@@ -256,7 +295,7 @@ def noise_density(run):
         style(axis, ylabel=f"{title}\n(uV/√Hz)", log_x=True)
         axis.set_yscale("log")
     style(axes[-1], xlabel="Frequency (Hz)")
-    axes[0].legend(fontsize=6, ncol=5)
+    legend_right(axes[0])
     axes[0].set_title("Output noise density at VREF, 10 pF and 1 MΩ load", fontsize=9)
     return save(figure, "noise.png", run.caption())
 
@@ -273,7 +312,7 @@ def supply(run, table):
         axis.axvspan(post.SUPPLY_RANGE[0], post.SUPPLY_RANGE[1], color="0.92")
     style(axes[0], ylabel="Supply current (uA)")
     style(axes[1], "VDD (V)", "VREF (V)")
-    axes[0].legend(fontsize=6)
+    legend_right(axes[0])
     axes[0].set_title("Supply current and VREF against VDD at tt (shaded: specified range)", fontsize=9)
     return save(figure, "idd_vdd.png", run.caption(["tt"]))
 
@@ -281,16 +320,16 @@ def supply(run, table):
 def powerdown(run):
     figure, axes = new_figure()
     axis = axes[0]
-    for corner in run.corners:
+    for corner in corners_run(run, "powerdown"):
         plot, t = post.tran(run.path("powerdown", corner, "powerdown.raw"))
-        after = t > post.EN_FALLS
+        after = t > post.EN_FALLS + 1e-6
         for (label, suffix, title), dashes in zip(RANGES, ("-", "--")):
             current = -plot.vector(f"i(vsup_{suffix})").real[after]
             axis.plot((t[after] - post.EN_FALLS) * 1e3, np.clip(current, 1e-12, None) * 1e9, dashes,
-                      color=COLOURS[corner], label=f"{corner}, {title}" if label == "075" else None)
-    style(axis, "Time after EN falls (ms)", "Supply current (nA)")
+                      color=COLOURS[corner], label=corner if label == "075" else None)
+    style(axis, "Time after EN falls (ms)", "Supply current (nA)", log_x=True)
     axis.set_yscale("log")
-    axis.legend(fontsize=6, title="solid: 0.75 V, dashed: 0.45 V range", title_fontsize=6)
+    legend_right(axis, title="solid: 0.75 V\ndashed: 0.45 V", title_fontsize=6)
     axis.set_title("Supply current after EN falls", fontsize=9)
     return save(figure, "powerdown.png", run.caption())
 
@@ -300,6 +339,8 @@ def powerdown(run):
 class Table:
     def __init__(self):
         self.sections = {}
+        self.failures = []
+        self.extra = []
 
     def section(self, run, bench):
         key = (run.name, bench)
@@ -317,8 +358,32 @@ class Table:
 
     def printed(self, run, bench):
         for corner in run.corners:
+            section = self.section(run, bench)
+            if corner not in section["corners"]:
+                section["corners"].append(corner)
+            failure = run.failure(bench, corner)
+            if failure:
+                self.failures.append(f"{bench} at {corner}, `{run.command}`: {failure}")
+                self.section(run, bench).setdefault("failed", set()).add(corner)
             for name, value in run.figures(bench, corner).items():
                 self.add(run, bench, corner, name, value, derived=False)
+
+    def contributors(self, run):
+        """The noise bench's largest contributors, 0.75 V range, at each corner."""
+        lines = ["| Corner | Rank | Instance | Instances | Device | Nets | Band share (%) | Source |",
+                 "|---|---|---|---|---|---|---|---|"]
+        for corner in corners_run(run, "noise"):
+            with open(run.path("noise", corner, "noise_contributors.csv"), newline="") as handle:
+                rows = [row for row in csv.DictReader(handle) if row["range"] == "075"]
+            if not rows:
+                raise DatasheetError(f"no contributors of the 0.75 V range at {corner}")
+            for row in rows:
+                lines.append(f"| {corner} | {row['rank']} | {row['first']} | {row['instances']} | "
+                             f"{row['model']} {row['size']} | {row['nets']} | {row['share_pct']} | "
+                             f"{row['main_source']} |")
+        self.extra = ["## Largest noise contributors", "",
+                      "Band power from 0.5 to 150 Hz at VREF, 0.75 V range; devices in parallel on the same nets "
+                      "count as one. Written by the noise bench into noise_contributors.csv.", "", *lines, ""]
 
     def markdown(self):
         lines = ["# Datasheet figures", "",
@@ -328,15 +393,22 @@ class Table:
         for section in self.sections.values():
             run, bench = section["run"], section["bench"]
             sources = sorted({run.source(bench, corner.split(",")[0]) for corner in section["corners"]})
-            lines += [f"## {bench}, {run.name}", "",
+            failed = section.get("failed", set())
+            headers = [f"{corner} (failed)" if corner in failed else corner for corner in section["corners"]]
+            lines += [f"## {bench}" + (f", {run.name}" if run.name != bench else ""), "",
                       f"`{run.command}` at commit {run.commit}, {run.seconds} s; velin_core: {', '.join(sources)}, "
                       "other blocks from their schematics.", "",
-                      "| Figure | Unit | " + " | ".join(section["corners"]) + " |",
+                      "| Figure | Unit | " + " | ".join(headers) + " |",
                       "|---|---|" + "---|" * len(section["corners"])]
             for name, values in section["rows"].items():
                 mark = "*" if name in section["derived"] else ""
                 cells = [f"{values[corner]:.4g}" if corner in values else "" for corner in section["corners"]]
                 lines.append(f"| {name}{mark} | {unit_of(name)} | " + " | ".join(cells) + " |")
+            lines.append("")
+        lines += self.extra
+        if self.failures:
+            lines += ["## Failed runs", "", "A failed corner's column holds what its bench printed before the error.", ""]
+            lines += [f"- {failure}" for failure in self.failures]
             lines.append("")
         return "\n".join(lines)
 
@@ -350,25 +422,30 @@ def build(root=RUNS_FOLDER):
     for name, run in runs.items():
         for bench in run.benches:
             table.printed(run, bench)
+        if run.status != 0 and not any(f"`{run.command}`" in failure for failure in table.failures):
+            table.failures.append(f"`{run.command}` exited with {run.status}, see {run.folder}.log")
 
     paths = [vref_temperature(runs["tc"], runs["tc_crossings"], table), psrr(runs["psrr"], table),
-             loop_gain(runs["stb"], table), *transients(runs["tt"]), spread(runs["tt"], table),
+             loop_gain(runs["stb"], table), *transients(runs["tt"], table), spread(runs["tt"], table),
              noise_density(runs["noise"]), supply(runs["idd_vdd"], table), powerdown(runs["powerdown"])]
+    table.contributors(runs["noise"])
     with open(os.path.join(OUTPUT_FOLDER, "figures.md"), "w") as handle:
         handle.write(table.markdown())
-    return paths
+    return paths, table.failures
 
 
 def main(argv):
     root = argv[1] if len(argv) > 1 else RUNS_FOLDER
     try:
-        paths = build(root)
+        paths, failures = build(root)
     except (DatasheetError, post.NotStarted, ValueError, KeyError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     for path in paths:
         print(f"{path}: {os.path.getsize(path) // 1024} kB")
-    return 0
+    for failure in failures:
+        print(f"datasheet: failed run, {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

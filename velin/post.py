@@ -111,9 +111,10 @@ def line():
     figure("lowv_dev_pct", abs(at_low - at_high) / at_high * 100)
 
 
-def tc_curves(path):
+def tc_curves(path, check_windows=True):
     """Temperatures and the settled VREF of each range at each, from the tc
-    bench's raw file, keyed as its figures."""
+    bench's raw file, keyed as its figures. Without check_windows, VREF may
+    lie outside its window; the core must still carry its current."""
     temps = []
     curves = {"tc_ppm": [], "tc_045_ppm": []}
     for plot in read_raw(path):
@@ -126,7 +127,8 @@ def tc_curves(path):
         for label, suffix, window in (("tc_ppm", "low", WINDOW_075), ("tc_045_ppm", "high", WINDOW_045)):
             vref = plot.vector(f"v(vref_{suffix})").real
             r1_drop = r1_drop_of(plot, f"xdut_{suffix}.")
-            check_started(f"{label} at {temp:g} C", r1_drop[-1], vref[-1], temp, window)
+            check_started(f"{label} at {temp:g} C", r1_drop[-1], vref[-1], temp,
+                          window if check_windows else (-np.inf, np.inf))
             # Raises if VREF is still moving at the end of the record.
             measure.settle_time(t, vref, 1e-4)
             curves[label].append(mean_between(t, vref, t[-1] - 5e-6, t[-1]))
