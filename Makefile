@@ -24,8 +24,12 @@ signoff: gds osdi
 check: test rules signoff
 
 # Drawn core, from the kit's PCells; velin_ref's sign-off simulates its extraction
+# The kit's PCell library writes its preprocessed modules under fixed names
+# in the temporary folder, so every KLayout run gets a folder of its own:
+# the planted faults build their copies at the same time.
 gds:
-	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/velin_core.py
+	tmp=$$(mktemp -d) && KLAYOUT_PATH=$(KIT_KLAYOUT) TMPDIR=$$tmp klayout -zz -r layout/velin_core.py; \
+	status=$$?; rm -rf $$tmp; exit $$status
 
 # Verilog-A model, for the model bench
 # Compiled for a generic CPU, because OpenVAF tunes for the build machine by default.
@@ -37,7 +41,8 @@ build/osdi/velin_ref.osdi: model/velin_ref.va
 
 # Picture of the drawn core for doc/
 png:
-	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd png=doc/velin_core_layout.png -r layout/velin_core.py
+	tmp=$$(mktemp -d) && KLAYOUT_PATH=$(KIT_KLAYOUT) TMPDIR=$$tmp klayout -zz -rd png=doc/velin_core_layout.png -r layout/velin_core.py; \
+	status=$$?; rm -rf $$tmp; exit $$status
 
 # LU.b and wide-line spacing on the drawn core
 rules: gds
