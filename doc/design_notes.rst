@@ -636,3 +636,200 @@ Five failures came on the way:
   and ends within 0.06 uV of it on every node. KLU refuses ``.nodeset``
   ("KLU mode cannot create a new element", then out of memory), so only the
   settle uses it.
+
+Datasheet runs
+--------------
+
+``make datasheet`` runs every bench that the datasheet quotes, each by
+``signoff sim`` into its own folder under ``build/datasheet/``, and then
+``velin/datasheet.py``, which draws the plots in ``doc/datasheet/`` and
+writes ``doc/datasheet/figures.md``. Each plot names its run and commit in
+its footer, and the table gives each run's command, commit and run time. A
+failed run does not stop the others; the script marks it in the plots and
+the table and exits non-zero. The noise, powerdown and idd_vdd benches are
+in ``sweeps/velin_datasheet.toml``, with the specification's three corners,
+the two crossings of ``signoff/velin_crossings.toml`` and loose sanity rows
+only. Every run uses the extracted core (capacitance only) and the other
+blocks from their schematics, except the tc run of the crossings
+configuration, which is all schematic. The figures below are from
+``make datasheet`` at commit db5f4f9.
+
+Output noise
+------------
+
+The noise bench runs the psrr bench's circuit, one copy per range, from the
+same hinted Newton point, and asks ngspice for ``.noise`` at VREF with a
+summary at every frequency, so that every device's density is kept. The
+band figure is our own integration of the density; the run fails if it
+differs by more than 1 % from ngspice's own integration over a linear sweep
+of the band.
+
+.. list-table:: Output noise, 0.75 V range (0.45 V range in the last column)
+   :header-rows: 1
+
+   * - Corner
+     - 1 Hz (uV/√Hz)
+     - 10 Hz (uV/√Hz)
+     - 1 kHz (uV/√Hz)
+     - 0.5 to 150 Hz (uV rms)
+     - 0.5 to 150 Hz, 0.45 V (uV rms)
+   * - tt
+     - 62.8
+     - 19.9
+     - 2.45
+     - 151
+     - 89.7
+   * - slow_cold
+     - 66.5
+     - 21.1
+     - 2.47
+     - 159
+     - 95.6
+   * - fast_hot
+     - 60.6
+     - 19.2
+     - 2.60
+     - 146
+     - 86.2
+   * - ff_res_wcs
+     - 57.9
+     - 18.4
+     - 2.37
+     - 139
+     - 83.8
+   * - ss_res_bcs_hot
+     - 69.8
+     - 22.1
+     - 2.75
+     - 168
+     - 97.9
+
+- Flicker noise is 98 to 99 % of the band power at every corner. The PMOS
+  devices give 95 %, the NMOS 4.5 %, the npn13G2 array 0.04 % and the rppd
+  resistors 0.1 %. The 0.45 V range reads 0.6 of the 0.75 V range, the tap
+  ratio, because the noise is that of the current into the string.
+- The largest contributor is XPB, the GP unit of the B branch (16/8 um),
+  with 35 to 41 % of the band power. Next come the OTA load pair (M3 and
+  M4, each drawn as two 2/8 um fingers), 16 to 39 % together, and the GC
+  units XPK1 and XPC1 (4/8 um), 12 to 28 % together. XPA gives 4.1 % at tt
+  against 39.1 % for XPB. The amplifier balances A against B, so a noise
+  current in the B unit reaches the unit current with a gain of about
+  1 + 1/ln 8 = 1.48 and one in the A unit with 1/ln 8 = 0.48, which is the
+  factor of 9.5 in power.
+- Larger GP units, or a larger OTA load, are the levers if the band figure
+  must fall. Nothing in the specification bounds it yet.
+
+The kit's rppd is noisy. Its model (r3_cmc through OSDI) has body thermal,
+contact thermal and 1/f sources. The bench carries one 38.4 um unit fed
+with 2 uA from an ideal source, and the run fails unless that unit's
+thermal density lies within 5 % of 4kTR. It read 1.0000 at all five
+corners, so no separate estimate is needed.
+
+Three things failed on the way:
+
+- ngspice refuses a noise input source without an AC value ("ac input not
+  found"), which aborted the rppd check until its source got ``ac 1``.
+- ngspice integrates only up to the last point of its sweep. A decade sweep
+  from 0.5 Hz stopped at 141 Hz and read 3 % low on white noise, so the
+  band run is linear, 300 points from 0.5 to 150 Hz. Our integration then
+  agrees with ngspice's to 0.01 %.
+- The kit's PSP103 names two flicker sources of each MOS "flicker", so the
+  raw file holds repeated names and spicelib cannot read it. The raw reader
+  can now number repeated names ("flicker (2)") when asked; every other
+  bench still refuses them.
+
+No device gave a negative or NaN density, including the RSEL switch, which
+is fully on in the 0.45 V range.
+
+Power-down current
+------------------
+
+The powerdown bench starts the cell from the ramp, lets EN fall through
+1 kOhm with a 100 ns edge at 100 us and records 400 ms, one copy per range.
+
+.. list-table:: Supply current with EN low
+   :header-rows: 1
+
+   * - Corner
+     - Settled (nA)
+     - 1 ms after EN falls, 0.75 V range (nA)
+     - Within 10 % of settled, 0.75 V range (ms)
+     - Within 10 %, 0.45 V range (ms)
+   * - tt
+     - 4.34
+     - 858
+     - 9.4
+     - 0.06
+   * - slow_cold
+     - 0.146
+     - 1379
+     - 310
+     - 1.5
+   * - fast_hot
+     - 107
+     - 107
+     - 0.33
+     - 0.004
+   * - ff_res_wcs
+     - 13.3
+     - 308
+     - 3.0
+     - 0.02
+   * - ss_res_bcs_hot
+     - 12.9
+     - 647
+     - 3.2
+     - 0.02
+
+The settled current is the same in both ranges and VREF falls below
+0.5 mV. In the 0.75 V range, though, the current first drops only to 0.3 to
+1.4 uA and takes up to 310 ms (slow_cold) to reach the leakage. Only at
+fast_hot, where the leakage is largest, is it there within 0.4 ms.
+
+- Cause: EN low turns on XPDC in the start-up block, which pulls CAS to
+  VSS, while the servo's second stage (XM6, 2 x 2/8 um PMOS) still drives
+  CAS. XM6's gate OUT1 is the output of the servo's first stage, whose tail
+  has lost its bias, so OUT1 floats. In a copy of the tt run that saved
+  every node, OUT1 sat at 0.83 V before EN fell, dropped to 0.60 V with the
+  edge and climbed on leakage to 1.19 V over about 15 ms, and only then did
+  XM6 stop. In the 0.45 V range CAS sits at VSS in operation, OUT1 is
+  already near VDD and the current falls to the leakage within 2 ms.
+- Not fixed here, because either fix changes the restart: a PMOS that
+  pulls OUT1 to VDD while EN is low (the servo then needs EN or ENB), or
+  XPDC replaced by a pull-up on CAS, which the start-up's XKC already
+  overrides while the injector is on. Either needs the restart and skew
+  benches again at every corner.
+
+The bench first checked the end of the record against a DC operating
+point with EN low. That point agreed at tt (4.34 nA) but needed ngspice's
+transient method at slow_cold, where it returned -1.96 nA, and did not
+finish in 12 minutes at fast_hot, so the bench relies on the record and
+fails if the current still moves by 5 % over its last tenth. With steps of
+up to 20 us from the start, the start-up at ss_res_bcs_hot stopped at
+36 us with "timestep too small" in an npn13G2; a pulse source that only
+places breakpoints every 100 ns over the first 150 us fixed it.
+
+Supply current and VREF against VDD
+-----------------------------------
+
+The idd_vdd bench starts both ranges from a ramp at each level from 1.0 to
+1.4 V in 40 mV steps, at tt. The supply current reads 8.81, 8.88 and
+8.94 uA at 1.08, 1.2 and 1.32 V in the 0.75 V range, and 8.72, 8.79 and
+8.85 uA in the 0.45 V range. Across 1.08 to 1.32 V, VREF moves by 1.7 mV/V
+in the 0.75 V range and by -2.2 mV/V in the 0.45 V range. Both ranges start
+and settle from 1.0 V, the lowest level of the sweep.
+
+Other findings of the datasheet runs
+------------------------------------
+
+- The tc run of ``signoff/velin_crossings.toml`` fails at ff_res_wcs. The
+  circuit starts, but VREF in the 0.75 V range falls from 0.6626 V at 1 °C
+  to 0.6555 V at 85 °C and leaves the post script's 0.66 V window from
+  64 °C on, so crossing_tc and crossing_tc_045 are not measured. This is
+  the spread of resistors against transistors that the crossing table
+  above already showed near the 0.66 V limit; ``make datasheet`` draws the
+  curve and marks it failed.
+- On the extracted core the rsel stretch row reads 20.7 us at tt, over its
+  20 us.
+- VREF overshoots to 1.01 V about 20 us into the start-up at tt before it
+  settles, which the load sees.

@@ -100,10 +100,10 @@ make check    # the same set-up, then the tests, the rule script, the model's bu
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per block, velin_core and velin_ref |
 | layout/ | the KLayout script that draws velin_core, and our own check of two kit rules (LU.b and wide-line spacing) |
-| benches/ | ngspice testbenches: startup, line, tc, psrr, stb, model, rsel, restart, skew, and core for the drawn core alone |
+| benches/ | ngspice testbenches: startup, line, tc, psrr, stb, model, rsel, restart, skew, core for the drawn core alone, and powerdown and idd_vdd for the datasheet |
 | model/ | Verilog-A model of velin_ref, compiled by `make osdi` |
-| velin/ | raw-file reading, measurements, the post scripts of the benches, the hinted AC runs of psrr and stb, and the model bench |
+| velin/ | raw-file reading, measurements, the post scripts of the benches, the hinted AC runs of psrr and stb, the model bench, and the datasheet's noise runs and plots |
 | sweeps/ | configurations of the runs outside CI |
 | tests/ | pytest suite, its inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design review, design notes and the layout picture |
+| doc/ | datasheet, design review, design notes and the layout picture; doc/datasheet/ holds the plots and figure table that `make datasheet` generates |
