@@ -461,14 +461,14 @@ circuit with 196 npn13G2 devices per copy, and the raw file keeps every one.
 Planted faults that broke each other's build
 --------------------------------------------
 
-The second CI run with the model failed on the q2_one_to_seven fault: its
+The CI run on commit 1814f81 failed on the q2_one_to_seven fault: its
 ``make gds`` stopped in the kit's PCell library with "No such file or
 directory: '/tmp/via_stack_code_pre.py'". The library writes each
 preprocessed PCell module to the temporary folder under a fixed name and
 removes it after loading. The faults q2_one_to_seven and
 q2_one_to_seven_model build their copies at the same time, so one build
-removed the file that the other was about to load. The first CI run had
-passed by the luck of the timing.
+removed the file that the other was about to load. The CI run on commit
+4942e27, with the same two faults, had passed by the luck of the timing.
 
 - Fix: ``make gds`` and ``make png`` give each KLayout run its own
   temporary folder (TMPDIR from mktemp).

@@ -24,7 +24,7 @@ Besides the transistor netlists, velin-ref has a Verilog-A model in `model/velin
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit 4942e27, with an empty HOME (23 min 39 s on eight cores), unless a note says otherwise. In every run velin_core is its layout extracted by Magic with wire capacitance, and the mirror, servo and start-up are schematics. signoff's table labels every row "on the schematic", although the velin_core in each run's netlist (its cells.spice) is the extraction. The specification's rows on the extracted core (TC, PSRR, phase margin and the TC stretch) are judged on it. The model row compares the Verilog-A model with that same circuit.
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit 370436e, with an empty HOME (25 min 23 s on eight cores shared with other runs). An earlier run on commit 4942e27 gave the same figures. In every run velin_core is its layout extracted by Magic with wire capacitance, and the mirror, servo and start-up are schematics. signoff's table labels every row "on the schematic", although the velin_core in each run's netlist (its cells.spice) is the extraction. The specification's rows on the extracted core (TC, PSRR, phase margin and the TC stretch) are judged on it. The model row compares the Verilog-A model with that same circuit.
 
 | Row | Specification | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -60,6 +60,8 @@ Two crossings of the ranges run in CI as their own configuration (schematic thro
 
 All four planted faults are caught: the 1:7 Q2 array by vref_tt (0.71991 V) and by the model's VREF (0.71993 V), the Miller capacitor at a tenth by pm (-37.8° to -18.6°), and a shorted R1 unit in the drawn core by the core's resistor-ratio row. The velin and velin_core configurations end SIGNOFF PASS, and velin_crossings ends SIGNOFF OPEN on its two TC rows. CI prints `signoff/pending` at its end.
 
+The datasheet (`doc/datasheet.rst`) adds the curves, the noise, the power-down current and the supply current against VDD.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -92,7 +94,7 @@ make sim      # installs the Python packages, draws the core, runs the start-up 
 make check    # the same set-up, then the tests, the rule script, the model's build and signoff run on every configuration
 ```
 
-`make check` is the test command that CI (`.ci/run`) calls. Longer runs are make targets outside CI whose results are kept in the design notes: `make crossings` (the specification's rows at five crossings of the ranges), `make mismatch` (300 mismatch samples), `make decompose` (PSRR split by device group) and `make step` (the amplifier loop's step response against its AC margin).
+`make check` is the test command that CI (`.ci/run`) calls. Longer runs are make targets outside CI whose results are kept in the design notes: `make crossings` (the specification's rows at five crossings of the ranges), `make mismatch` (300 mismatch samples), `make decompose` (PSRR split by device group), `make step` (the amplifier loop's step response against its AC margin) and `make datasheet` (the runs and plots of the datasheet, about 55 min).
 
 ## Layout of the project
 
