@@ -296,9 +296,9 @@ one unit against 4kTR at every corner and reads a ratio of 1.00.
      - 167.8 uV rms
      - 97.9 uV rms
 
-The densities are those of the 0.75 V range. Flicker noise of the PMOS
-devices makes about 98 % of the band power at every corner, and the rppd
-resistors about 0.1 %. At tt in the 0.75 V range the largest contributors
+The densities are those of the 0.75 V range. Flicker noise makes 98 to
+99 % of the band power at every corner. The PMOS devices give 95 % of it
+and the rppd resistors about 0.1 %. At tt in the 0.75 V range the largest contributors
 are:
 
 - the B unit of the mirror (XPB, 16/8 um on GP), 39.1 %
