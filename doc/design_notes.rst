@@ -576,7 +576,8 @@ cold start had failed (see the note on the DC temperature sweep). From the
 hints the DC solver finds the started point there.
 
 Results of ``signoff sim signoff/velin.toml model`` at each corner, on
-commit c7f5930:
+commit c7f5930 of the working copy where the model was written (it landed
+as 303ec3f). The CI runs of 4942e27 and 370436e gave the same err_mv:
 
 .. list-table::
    :header-rows: 1
@@ -652,7 +653,9 @@ the two crossings of ``signoff/velin_crossings.toml`` and loose sanity rows
 only. Every run uses the extracted core (capacitance only) and the other
 blocks from their schematics, except the tc run of the crossings
 configuration, which is all schematic. The figures below are from
-``make datasheet`` at commit db5f4f9.
+``make datasheet`` at commit db5f4f9 of the working copy where the
+datasheet benches were written (it landed as 1814f81, with the same cells
+and benches).
 
 Output noise
 ------------
