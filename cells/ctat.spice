@@ -8,7 +8,8 @@ XMN1 Y X VSS VSS sg13_lv_nmos w=4u l=8u ng=1
 * MN2 follower, drain on the GC diode
 XMN2 GC YG X VSS sg13_lv_nmos w=4u l=2u ng=1
 
-* R2, forty-two 10 kOhm units
+* R2, 41.8 units of 10 kOhm
+* The short unit sets the balance of the CTAT and PTAT shares, to 0.1 %.
 XR2_1 X R2_1 VSS rppd w=1u l=38.4u b=0
 XR2_2 R2_1 R2_2 VSS rppd w=1u l=38.4u b=0
 XR2_3 R2_2 R2_3 VSS rppd w=1u l=38.4u b=0
@@ -50,7 +51,7 @@ XR2_38 R2_37 R2_38 VSS rppd w=1u l=38.4u b=0
 XR2_39 R2_38 R2_39 VSS rppd w=1u l=38.4u b=0
 XR2_40 R2_39 R2_40 VSS rppd w=1u l=38.4u b=0
 XR2_41 R2_40 R2_41 VSS rppd w=1u l=38.4u b=0
-XR2_42 R2_41 VSS VSS rppd w=1u l=38.4u b=0
+XR2_42 R2_41 VSS VSS rppd w=1u l=30.72u b=0
 
 * dominant pole of the loop
 XCY YG VSS cap_cmim w=20u l=20u

@@ -9,9 +9,12 @@
 * costs little supply rejection.
 XPA DA GP VDD VDD sg13_lv_pmos w=16u l=8u ng=1
 XPB DB GP VDD VDD sg13_lv_pmos w=16u l=8u ng=1
+* five output units feed the 180 kOhm string
 XPO_1 VREF GP VDD VDD sg13_lv_pmos w=16u l=8u ng=1
 XPO_2 VREF GP VDD VDD sg13_lv_pmos w=16u l=8u ng=1
 XPO_3 VREF GP VDD VDD sg13_lv_pmos w=16u l=8u ng=1
+XPO_4 VREF GP VDD VDD sg13_lv_pmos w=16u l=8u ng=1
+XPO_5 VREF GP VDD VDD sg13_lv_pmos w=16u l=8u ng=1
 XPS DS GP VDD VDD sg13_lv_pmos w=16u l=8u ng=1
 * I1 takes a fifth of a unit
 XPY DY GP VDD VDD sg13_lv_pmos w=3.2u l=8u ng=1

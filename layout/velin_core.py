@@ -10,11 +10,12 @@ GDS = os.path.join(ROOT, "build", "gds", "velin_core.gds")
 Q1_COUNT, Q2_COUNT = 16, 128  # npn13G2 Nx=1
 RESISTORS = {  # rppd b=0
     "XR1": (1.0, 38.4, 11),
-    "XR2": (1.0, 38.4, 42),
-    "XRT": (1.0, 38.4, 17),
-    "XRT_18": (1.0, 28.7, 1),
-    "XRB": (1.0, 38.4, 15),
-    "XRB_16": (1.0, 48.9, 1),
+    "XR2": (1.0, 38.4, 41),
+    "XR2_42": (1.0, 30.72, 1),
+    "XRT": (1.0, 38.4, 9),
+    "XRT_10": (1.0, 36.67, 1),
+    "XRB": (1.0, 38.4, 7),
+    "XRB_8": (1.0, 40.86, 1),
     "XRZ": (1.0, 150.0, 2),
 }
 CAPACITORS = {  # cap_cmim
@@ -195,7 +196,7 @@ def bipolar_array():
 # RESISTOR ARRAY
 # R1, R2 and both string segments interleave in one row of rppd units, mirrored about
 # the middle so that every resistor has its centroid there. Two dummies close each end,
-# and the two trim units follow on the right. Series links alternate between a track of
+# and the three trim units follow on the right. Series links alternate between a track of
 # each resistor above the row and one below; ends run to M3 risers on the left.
 
 def interleave(counts):
@@ -218,12 +219,13 @@ def resistor_array():
     assert all(RESISTORS[name][:2] == (width, length) for name in chains)
     unit = pcell("rppd", w=um(width), l=um(length), b=0)
     order = interleave({name: RESISTORS[name][2] for name in chains})
-    slots = ["dummy"] * 2 + order + ["dummy"] * 2 + ["XRT_18", "XRB_16"]
+    trims = [name for name in RESISTORS if name.split("_")[0] in chains and "_" in name]
+    slots = ["dummy"] * 2 + order + ["dummy"] * 2 + trims
     risers = {net: 0.4 + k * PITCH for k, net in enumerate(("C", "B", "X", "VREF", "TAP", "VSS"))}
     first, step, body = 6.4, 1.2, 5.9
     # The trims stand apart from the row, because their shorter or longer SalBlock would leave notches
-    places = [first + k * step for k in range(len(slots) - 2)]
-    places += [places[-1] + step + 0.8, places[-1] + 2 * (step + 0.8)]
+    places = [first + k * step for k in range(len(slots) - len(trims))]
+    places += [places[-1] + (k + 1) * (step + 0.8) for k in range(len(trims))]
     right_tie = places[-1] + step + 0.8
 
     below = ["XR1", "XR2", "XRT", "XRB", "VSS", "C"]
@@ -257,7 +259,9 @@ def resistor_array():
         side = "bottom" if (len(chain) - 1) % 2 == 0 else "top"
         reach[side, end].append(connect(*chain[-1], side, end))
 
-    bottom, top_edge = body - 1.21 - len(below) * PITCH, body + RESISTORS["XRB_16"][1] + 0.6
+    # The ties reach past the top tracks, which join the bottom VSS track to the top one
+    longest = max(RESISTORS[name][1] for name in trims + ["XR1"])
+    bottom, top_edge = body - 1.21 - len(below) * PITCH, max(body + longest, track_y["top", above[-1]]) + 0.6
     for x in (first - 1.4, right_tie):
         tie(block, x, bottom + 0.4, 0.78, top_edge - bottom - 0.8)
         for side in ("top", "bottom"):
@@ -516,7 +520,10 @@ def build():
 
     # BOTTOM ROW
     resistors.put(0, 0)
-    ota.put(resistors.box.right + 2, 0)
+    # The GP and CZ columns rise right of the sinks and of XCC above them
+    ctat_x = bipolar.box.right + 2
+    clear = max(ctat_x + ctat.cell.dbbox().right, ctat_x + ctat.exits["YG"][0] + 3.0 + CAPACITORS["XCC"][0])
+    ota.put(max(resistors.box.right + 2, clear + 2.0 - ota.exits["GP"][0]), 0)
     gp_x = ota.exit("GP")[0]
     cz_x = gp_x + PITCH
     rz.put(cz_x + 1.0, 0)
@@ -528,7 +535,7 @@ def build():
     track = {net: floor + WIRE / 2 + k * PITCH for k, net in enumerate(channel)}
     ceiling = track[channel[-1]] + WIRE / 2 + 0.7
     bipolar.put(0, ceiling)
-    ctat.put(bipolar.box.right + 2, ceiling)
+    ctat.put(ctat_x, ceiling)
     ends = {net: [] for net in channel}
     joins = {resistors: "C B X VREF TAP VSS", ota: "A B VSS", bipolar: "VSS C A", ctat: "VSS A B X TAP"}
     for block, nets in joins.items():
