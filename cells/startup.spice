@@ -9,7 +9,9 @@ XIN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1
 XPUGP GP EN VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
 XPUGC GC EN VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
 XPDY Y ENB VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
-XPDC CAS ENB VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+* CAS goes up with GP, so the servo's second stage, whose gate floats
+* without bias, cannot hold a current against the switch.
+XPUC CAS EN VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
 
 * SENSE
 * A copy of the CTAT sink takes I_C out of a full GP unit, so only I_P

@@ -140,7 +140,10 @@ that the plan gave for finding 9.
    * - 16. The cascode starves the start-up: the servo has no current before
        I_C flows, and CAS high cuts A, B and Y off.
      - Serious
-     - EN low holds CAS at VSS, and the start-up's KICK pulls CAS low while
-       the injector is on. The sense unit is cascoded like the core units.
+     - The start-up's KICK pulls CAS low while the injector is on, and the
+       sense unit is cascoded like the core units. EN low first held CAS at
+       VSS, against the servo's floating second stage, which left a
+       power-down tail of up to 310 ms. It now holds CAS at VDD with GP.
      - restart_cas (CAS held at VDD, then released at full supply),
-       startup_skew_a and startup_skew_b
+       restart_en, startup_skew_a and startup_skew_b, and the powerdown run
+       of ``make datasheet``

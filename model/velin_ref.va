@@ -12,32 +12,32 @@ module velin_ref(VDD, VSS, EN, RSEL, VREF);
 
     // UNIT CURRENTS
     // A, A/K and A/K^2; I_P through the core diodes, I_C from the ctat
-    parameter real ip0 = 5.0694e-7;
-    parameter real ip1 = 1.6186e-9;
-    parameter real ip2 = 8.40e-14;
-    parameter real ic0 = 4.7910e-7;
-    parameter real ic1 = -1.7186e-9;
-    parameter real ic2 = -1.405e-12;
+    parameter real ip0 = 5.0691e-7;
+    parameter real ip1 = 1.6183e-9;
+    parameter real ip2 = 8.49e-14;
+    parameter real ic0 = 4.8163e-7;
+    parameter real ic1 = -1.7268e-9;
+    parameter real ic2 = -1.415e-12;
 
     // OUTPUT UNITS
     // Current over one unit's, per K and per K^2, with RSEL low and high.
-    // Above 3 with RSEL high, because the core units' drains cannot follow
+    // Above 5 with RSEL high, because the core units' drains cannot follow
     // VREF below the core diodes' voltage and the output units see more V_SD.
-    parameter real k075_0 = 3.0000 from (0:inf);
-    parameter real k075_1 = -2.8e-7;
-    parameter real k075_2 = -1.34e-8;
-    parameter real k045_0 = 3.0082 from (0:inf);
-    parameter real k045_1 = -1.0909e-4;
-    parameter real k045_2 = 4.58e-7;
+    parameter real k075_0 = 5.0000 from (0:inf);
+    parameter real k075_1 = -4.6e-7;
+    parameter real k075_2 = -2.23e-8;
+    parameter real k045_0 = 5.0134 from (0:inf);
+    parameter real k045_1 = -1.8172e-4;
+    parameter real k045_2 = 7.61e-7;
 
     // STRING
     // Ohm, Ohm/K and Ohm/K^2 at VREF; whole string, or upper segment and switch
-    parameter real r075_0 = 3.3800e5 from (0:inf);
-    parameter real r075_1 = 52.944;
-    parameter real r075_2 = 0.09139;
-    parameter real r045_0 = 1.7717e5 from (0:inf);
-    parameter real r045_1 = 32.144;
-    parameter real r045_2 = 0.07570;
+    parameter real r075_0 = 1.7902e5 from (0:inf);
+    parameter real r075_1 = 28.552;
+    parameter real r075_2 = 0.06018;
+    parameter real r045_0 = 9.9733e4 from (0:inf);
+    parameter real r045_1 = 19.575;
+    parameter real r045_2 = 0.04484;
 
     parameter real cout = 0.0 from [0:inf);  // F at VREF, the 10 pF load is outside
 

@@ -4,7 +4,7 @@ velin-ref is a current-mode bandgap reference on IHP SG13G2 for the biopotential
 
 ```
  EN ──► startup ── pulls GP low and holds CAS low until the sense unit carries I_P;
-                   EN low holds GP and GC at VDD, Y and CAS at VSS
+                   EN low holds GP, GC and CAS at VDD and Y at VSS
 
  ptat_core (Q1 16 x 1, Q2 128 x 1, R1) ── A, B ──► ota ── GP ──► mirror, GP units (each I_P + I_C)
  mirror, GP units ── cascodes on CAS ──► A, B (core), Y (ctat bias), SNS (startup)
