@@ -15,7 +15,7 @@ is untrimmed.
 
    ptat_core (Q1 16 x 1, Q2 128 x 1, R1) ── A, B ──► ota ── GP ──► mirror, GP units (I_P + I_C each)
    mirror, GP units ── cascodes on CAS ──► A, B, Y, SNS
-   mirror, 3 output units ──► VREF ──► string (R_s, tap, RSEL switch) and the load
+   mirror, 5 output units ──► VREF ──► string (R_s, tap, RSEL switch) and the load
    servo ── holds DB at VREF through CAS
    ctat (MN1, MN2, R2) ── GC ──► mirror, GC units ──► IBIAS, ISNK ──► sinks at A and B
 
@@ -95,7 +95,7 @@ resistors and the transistors pull VREF furthest apart.
 Characteristics
 ---------------
 
-The figures come from the CI run on a fresh clone of commit 370436e
+The figures come from the CI run on a fresh clone of commit dea49b5
 (``.ci/run``, which calls ``signoff run`` on every configuration). The
 three corners run the extracted velin_core with the mirror, servo and
 start-up as schematics. The two crossings run every block as a schematic.
@@ -114,99 +114,91 @@ which come from the datasheet runs.
      - ss_res_bcs_hot
    * - VREF, 0.75 V range
      - 0.7425 to 0.7575 V at tt, 0.66 to 0.84 V
-     - 0.74727 V
-     - 0.78027 V
-     - 0.70922 V
-     - 0.66213 V
-     - 0.83847 V
+     - 0.75050 V
+     - 0.79120 V
+     - 0.70594 V
+     - 0.67144 V
+     - 0.83420 V
    * - VREF, 0.45 V range
      - 0.4455 to 0.4545 V at tt, 0.396 to 0.504 V
-     - 0.44643 V
-     - 0.47153 V
-     - 0.42048 V
-     - 0.40010 V
-     - 0.49659 V
+     - 0.44944 V
+     - 0.47730 V
+     - 0.42109 V
+     - 0.40500 V
+     - 0.49828 V
    * - TC, box method, -20 to 85 °C, 0.75 V range
      - 100 ppm/°C (40 at tt, stretch)
-     - 30.4
-     - 35.7
-     - 39.3
-     - 103.0 (1)
-     - 67.8 (2)
+     - 35.0
+     - 28.2
+     - 43.4
+     - 84.4
+     - 73.8
    * - TC, box method, -20 to 85 °C, 0.45 V range
      - 100 ppm/°C
-     - 25.3
-     - 30.6
-     - 39.0
-     - 85.7 (1)
-     - 62.7 (2)
+     - 34.2
+     - 18.2
+     - 46.6
+     - 71.9
+     - 83.8
    * - PSRR at 1 kHz, worse range
      - 40 dB minimum
      - 54.3 dB
-     - 48.5 dB
-     - 51.1 dB
-     - 49.1 dB
-     - 43.0 dB
+     - 48.6 dB
+     - 51.2 dB
+     - 49.0 dB
+     - 44.9 dB
    * - Phase margin, amplifier loop
      - 50° minimum
-     - 64.0°
-     - 67.7°
-     - 61.3°
-     - 66.8°
-     - 62.1°
+     - 60.9°
+     - 65.2°
+     - 58.2°
+     - 63.8°
+     - 60.1°
    * - Phase margin, cascode servo loop
      - 50° minimum
+     - 66.4°
+     - 73.3°
      - 65.5°
-     - 72.2°
-     - 66.1°
-     - 69.2°
-     - 80.6°
+     - 68.9°
+     - 79.2°
    * - Phase margin, ctat loop
      - 50° minimum
-     - 87.0°
-     - 87.7°
      - 86.3°
-     - 89.4°
-     - 87.1°
+     - 86.9°
+     - 85.6°
+     - 88.4°
+     - 86.5°
    * - Start-up to 1 % from the supply ramp
      - 100 us
-     - 45.3 us
-     - 51.5 us
-     - 44.2 us
-     - 48.8 us
-     - 49.3 us
+     - 42.9 us
+     - 48.9 us
+     - 43.0 us
+     - 46.6 us
+     - 47.8 us
    * - RSEL settling to 0.1 %, to 0.45 V / to 0.75 V
      - 20 us (stretch)
-     - 12.9 / 20.7 us
-     - 11.5 / 20.9 us
-     - 11.6 / 21.5 us
-     - 9.9 / 24.1 us
-     - 15.7 / 16.2 us
+     - 13.1 / 20.2 us
+     - 10.3 / 21.0 us
+     - 11.6 / 20.6 us
+     - 6.7 / 25.3 us
+     - 15.2 / 17.2 us
    * - Supply current
      - 12 uA at tt
-     - 8.87 uA
+     - 10.88 uA
      -
      -
      -
      -
    * - Model against transistors, -20 to 85 °C, both ranges
      - 1.5 mV
-     - 0.052 mV
-     - 0.016 mV
-     - 0.195 mV
+     - 0.028 mV
+     - 0.017 mV
+     - 0.128 mV
      -
      -
-
-(1) Not printed by the tc bench. VREF falls to 0.6555 V at 85 °C, below
-the 0.66 V that the bench holds as proof of a started circuit, so the run
-is refused. The figures are the box method applied by hand to the same raw
-file. Both TC rows at this crossing are listed as missed.
-
-(2) Printed by the tc bench of the same CI run. The row is not judged,
-because the run at the other crossing gave no value.
 
 Mismatch, from the same CI run (30 samples, seeds 1 to 30) and from
-``make mismatch`` (300 samples, seeds 1 to 300, commit e86a298):
+``make mismatch`` (300 samples, seeds 1 to 300, commit dea49b5):
 
 .. list-table::
    :header-rows: 1
@@ -217,12 +209,12 @@ Mismatch, from the same CI run (30 samples, seeds 1 to 30) and from
      - 300 samples
    * - VREF sigma over mean at tt, 27 °C
      - 1.5 %
-     - 1.22 %
-     - 1.08 % (0.72417 to 0.76827 V)
+     - 1.13 %
+     - 1.19 % (0.72278 to 0.77821 V)
    * - Worst deviation at 1.08 V from VREF at 1.2 V, slow_cold
      - 1 %
-     - 0.046 %
-     - 0.053 %
+     - 0.049 %
+     - 0.058 %
 
 Every sample starts at 1.08 V at slow_cold.
 
@@ -232,9 +224,7 @@ Curves
 The plots and the noise and power-down figures come from ``make
 datasheet`` (``velin/datasheet.py``), whose runs are listed in
 ``doc/datasheet/figures.md`` and named in each plot's caption. The runs
-name commit db5f4f9, the working copy in which the datasheet benches were
-written. It landed as commit 1814f81, and its cells and benches are the
-ones of the CI run above.
+name commit dea49b5, the circuit of the CI run above.
 
 .. image:: datasheet/vref_temperature.png
 
@@ -266,96 +256,91 @@ one unit against 4kTR at every corner and reads a ratio of 1.00.
      - 0.5 to 150 Hz, 0.75 V range
      - 0.5 to 150 Hz, 0.45 V range
    * - tt
-     - 62.8 uV/√Hz
-     - 19.9 uV/√Hz
-     - 2.45 uV/√Hz
-     - 151.0 uV rms
-     - 89.7 uV rms
+     - 62.4 uV/√Hz
+     - 19.8 uV/√Hz
+     - 2.44 uV/√Hz
+     - 150.0 uV rms
+     - 89.4 uV rms
    * - slow_cold
-     - 66.5 uV/√Hz
+     - 66.6 uV/√Hz
      - 21.1 uV/√Hz
      - 2.47 uV/√Hz
-     - 159.5 uV rms
+     - 159.9 uV rms
      - 95.6 uV rms
    * - fast_hot
-     - 60.6 uV/√Hz
-     - 19.2 uV/√Hz
-     - 2.60 uV/√Hz
-     - 146.2 uV rms
-     - 86.2 uV rms
+     - 59.7 uV/√Hz
+     - 19.0 uV/√Hz
+     - 2.57 uV/√Hz
+     - 144.1 uV rms
+     - 85.6 uV rms
    * - ff_res_wcs
-     - 57.9 uV/√Hz
+     - 58.1 uV/√Hz
      - 18.4 uV/√Hz
-     - 2.37 uV/√Hz
-     - 139.4 uV rms
-     - 83.8 uV rms
+     - 2.38 uV/√Hz
+     - 139.9 uV rms
+     - 84.0 uV rms
    * - ss_res_bcs_hot
-     - 69.8 uV/√Hz
-     - 22.1 uV/√Hz
-     - 2.75 uV/√Hz
-     - 167.8 uV rms
-     - 97.9 uV rms
+     - 68.7 uV/√Hz
+     - 21.8 uV/√Hz
+     - 2.71 uV/√Hz
+     - 165.1 uV rms
+     - 97.3 uV rms
 
 The densities are those of the 0.75 V range. Flicker noise makes 98 to
 99 % of the band power at every corner. The PMOS devices give 95 % of it
-and the rppd resistors about 0.1 %. At tt in the 0.75 V range the largest contributors
-are:
+and the rppd resistors about 0.1 %. At tt in the 0.75 V range the largest
+contributors are:
 
-- the B unit of the mirror (XPB, 16/8 um on GP), 39.1 %
+- the B unit of the mirror (XPB, 16/8 um on GP), 39.9 %
 - the OTA's first-stage load on the output side (XM4, 4/8 um drawn as two
-  halves), 12.8 %
-- the same load's diode side (XM3), 12.1 %
+  halves), 13.0 %
+- the same load's diode side (XM3), 12.3 %
 - the lower devices of the GC diode and of the sink feed (XPC1 and XPK1,
-  4/8 um each), 10.8 % each
+  4/8 um each), 11.0 % each
 
-With 300 mV of electrode offset digitised against VREF, 151 uV rms on
-VREF appears as about 61 uV rms at the ADC input (151 uV x 0.3 V /
-0.747 V).
+With 300 mV of electrode offset digitised against VREF, 150 uV rms on
+VREF appears as about 60 uV rms at the ADC input (150 uV x 0.3 V /
+0.7505 V).
 
 .. image:: datasheet/noise.png
 
 Power-down and supply current
 -----------------------------
 
-With EN low every branch is off. The powerdown run of ``make datasheet``
-starts the cell from the supply ramp, takes EN low through 1 kΩ, and
-reads the supply current at the end of a 400 ms record.
+With EN low every branch is off, and GP, GC and the cascode gate CAS are
+pulled to VDD. The powerdown run of ``make datasheet`` starts the cell
+from the supply ramp, takes EN low through 1 kΩ, and reads the supply
+current at the end of a 400 ms record.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Supply current, EN low
-     - VREF, EN low
-     - Current 1 ms after EN falls, 0.75 V range
+     - VREF, EN low, 0.75 V range
+     - Within 10 % of the final current, 0.75 / 0.45 V range
    * - tt
-     - 4.3 nA
+     - 4.6 nA
      - 0.02 mV
-     - 858 nA
+     - 0.07 / 0.06 ms
    * - slow_cold
-     - 0.15 nA
+     - 0.14 nA
      - 0.002 mV
-     - 1379 nA
+     - 1.9 / 1.9 ms
    * - fast_hot
-     - 107 nA
+     - 124 nA
      - 0.42 mV
-     - 107 nA
+     - 0.004 / 0.004 ms
    * - ff_res_wcs
-     - 13.3 nA
+     - 14.8 nA
      - 0.06 mV
-     - 308 nA
+     - 0.02 / 0.02 ms
    * - ss_res_bcs_hot
-     - 12.9 nA
+     - 13.9 nA
      - 0.08 mV
-     - 647 nA
+     - 0.02 / 0.02 ms
 
-The final current is the same in both ranges. In the 0.45 V range it is
-reached within 2 ms at every corner. In the 0.75 V range the current
-decays slowly after EN falls, over 9 ms at tt and 310 ms at slow_cold.
-The power-down switch pulls CAS to VSS while the servo's second stage,
-whose gate floats once the servo loses its bias, still drives CAS, until
-that gate drifts up on leakage. The design notes give the node voltages
-and two candidate fixes.
+The final current is the same in both ranges.
 
 The idd_vdd run of ``make datasheet`` starts the cell from a ramp to each
 supply level from 1.0 to 1.4 V at tt. The cell starts and settles at
@@ -370,23 +355,23 @@ every level of the sweep, 1.0 V included.
      - Supply current, 0.45 V range
      - VREF, 0.45 V range
    * - 1.08 V
-     - 8.81 uA
-     - 0.74702 V
-     - 8.72 uA
-     - 0.44675 V
+     - 10.81 uA
+     - 0.7503 V
+     - 10.73 uA
+     - 0.4499 V
    * - 1.20 V
-     - 8.88 uA
-     - 0.74727 V
-     - 8.79 uA
-     - 0.44643 V
+     - 10.88 uA
+     - 0.7505 V
+     - 10.80 uA
+     - 0.4494 V
    * - 1.32 V
-     - 8.94 uA
-     - 0.74744 V
-     - 8.85 uA
-     - 0.44621 V
+     - 10.95 uA
+     - 0.7507 V
+     - 10.86 uA
+     - 0.4491 V
 
-Line regulation over 1.08 to 1.32 V is 1.73 mV/V in the 0.75 V range and
--2.24 mV/V in the 0.45 V range.
+Line regulation over 1.08 to 1.32 V is 1.75 mV/V in the 0.75 V range and
+-3.44 mV/V in the 0.45 V range.
 
 .. image:: datasheet/idd_vdd.png
 
@@ -399,7 +384,7 @@ Behavioural model
 quadratic in temperature, with k and R_s for the range that RSEL selects
 and EN stopping the output current. The model bench fits the terms at each
 corner from the transistor circuit's own currents over -20 to 85 °C and
-compares the model with it. The largest difference is 0.195 mV at
+compares the model with it. The largest difference is 0.128 mV at
 fast_hot, against 1.5 mV. The model has no supply dependence, start-up
 or loop dynamics, and its parameters hold for one corner at a time.
 
@@ -407,12 +392,6 @@ Open items
 ----------
 
 - RSEL settling misses its 20 us stretch at every corner, on the step
-  back to the 0.75 V range. The cascode servo sits on its rail in the
+  back to the 0.75 V range (20.2 to 21.0 us, and 25.3 us at ff with
+  high-sheet rppd and 1.08 V). The cascode servo sits on its rail in the
   0.45 V range and takes about 13 us to leave it.
-- The supply current takes up to 310 ms to fall to its power-down value
-  in the 0.75 V range (see above).
-- At ff with high-sheet rppd and 1.08 V, the TC of the 0.75 V range is
-  103.0 ppm/°C, and VREF leaves its window at 64 °C and above. Over the resistor
-  crossings and the temperature range VREF spans 0.6555 to 0.8388 V,
-  wider than the 0.66 to 0.84 V window, so the CTAT current's process
-  spread must shrink to mend it.

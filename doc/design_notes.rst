@@ -221,10 +221,11 @@ Runs at the crossings of the ranges
 
 ``make crossings`` runs the startup, rsel, tc, psrr and stb benches at five
 crossings that the locked corners do not cover. The figures below are from
-its run at commit e86a298, on the schematic with typical capacitors and
-bipolars (``signoff run sweeps/velin_crossings_all.toml``, 6 min on two
-cores). The tc bench sweeps the temperature itself, so ss at 1.08 V gives
-one TC for both of its crossings.
+its run at commit dea49b5, on the schematic with typical capacitors and
+bipolars (``signoff run sweeps/velin_crossings_all.toml``, 465 s for its
+rows on two cores beside other runs). The tc bench sweeps the temperature itself,
+so ss at 1.08 V gives one TC for both of its crossings. Every row of the
+run is met.
 
 .. list-table::
    :header-rows: 1
@@ -235,70 +236,156 @@ one TC for both of its crossings.
      - pm
      - PSRR
      - TC, 0.75 / 0.45 V
-     - RSEL settling
+     - RSEL settling, to 0.45 / to 0.75 V
    * - ss, 1.08 V, -20 °C
-     - 0.8051 / 0.4817 V
-     - 47.2 us
-     - 65.1°
-     - 48.7 dB
-     - 37.5 / 29.1 ppm/°C
-     - 17.3 us
+     - 0.8085 / 0.4850 V
+     - 44.8 us
+     - 62.6°
+     - 48.8 dB
+     - 42.2 / 42.3 ppm/°C
+     - 8.9 / 18.2 us
    * - ff, 1.08 V, 85 °C
-     - 0.6806 / 0.4082 V
-     - 46.9 us
-     - 62.7°
+     - 0.6845 / 0.4114 V
+     - 45.5 us
+     - 59.9°
      - 46.7 dB
-     - 70.2 / 49.9 ppm/°C
-     - 25.8 us
+     - 55.2 / 39.6 ppm/°C
+     - 14.6 / 25.3 us
    * - ff, rppd wcs, 1.2 V, 27 °C
-     - 0.6624 / 0.3998 V
-     - 47.5 us
-     - 64.9°
-     - 51.4 dB
-     - 101.2 / 76.7 ppm/°C (*)
-     - 21.8 us
+     - 0.6717 / 0.4046 V
+     - 45.2 us
+     - 61.8°
+     - 51.3 dB
+     - 82.7 / 65.2 ppm/°C
+     - 11.5 / 23.8 us
    * - ss, rppd bcs, 1.2 V, 27 °C
-     - 0.8378 / 0.4954 V
-     - 44.4 us
-     - 65.2°
-     - 49.8 dB
-     - 66.2 / 69.9 ppm/°C
-     - 18.2 us
+     - 0.8331 / 0.4962 V
+     - 42.4 us
+     - 62.2°
+     - 49.9 dB
+     - 72.5 / 89.0 ppm/°C
+     - 13.2 / 18.0 us
    * - ss, 1.08 V, 85 °C
-     - 0.8069 / 0.4827 V
-     - 52.9 us
-     - 65.2°
-     - 48.0 dB
-     - 37.5 / 29.1 ppm/°C
-     - 18.2 us
+     - 0.8111 / 0.4870 V
+     - 51.2 us
+     - 62.7°
+     - 48.1 dB
+     - 42.2 / 42.3 ppm/°C
+     - 17.9 / 21.7 us
 
-(*) The tc post script refused this run, because VREF fell to 0.6593 V at
-64 °C, below the 0.66 V that it holds as proof of a started circuit. The
-figure is the box method applied by hand to the same raw file.
+The servo's margin reads 66.2 to 73.6° and the ctat loop's 86.4 to 88.4°
+over the five crossings.
 
-The circuit starts, and the PSRR and both loop margins hold, at every
-crossing. The cascoded mirror mended the PSRR at ss, 1.08 V and 85 °C
-(24.7 dB before it). Two things miss:
+The first run, at commit e86a298, missed two things:
 
-- TC and VREF at ff with high-sheet rppd. The CI configuration holds this
-  crossing at 1.08 V, where the 0.75 V range reads 103.0 ppm/°C and falls
-  to 0.6555 V at 85 °C, and the 0.45 V range 85.7 ppm/°C (box method by
-  hand on ``signoff sim signoff/velin_crossings.toml tc --corner
-  ff_res_wcs``, commit e86a298). The curve peaks near 0 °C at ff and
-  between 40 and 70 °C at ss. A shift of the PTAT and CTAT balance
-  towards PTAT would trade the TC at ff against the TC at ss (67.8 ppm/°C
-  at ss with low-sheet rppd, 1.08 V), but no balance or centring mends
-  the window. Over the two resistor crossings and the temperature range
-  VREF spans 0.6555 to 0.8388 V, wider than the 0.66 to 0.84 V that the
-  specification allows. The CTAT share of VREF moves with the NMOS
-  threshold and, through MN1's overdrive, with the rppd sheet (ff at
-  1.08 V reads 0.6806 V at 85 °C with typical rppd and 0.6555 V with
-  high-sheet rppd). Only a CTAT current with less process spread would
-  mend it, which is a change of architecture. The two rows stand in the
-  pending list with these figures.
-- RSEL settling misses its 20 us stretch at ff, 1.08 V and 85 °C
-  (25.8 us) and at ff with high-sheet rppd (21.8 us), as at slow_cold (see
-  the note on RSEL settling).
+- TC and VREF at ff with high-sheet rppd: 101.2 ppm/°C at 1.2 V (box
+  method by hand, because VREF fell to 0.6593 V at 64 °C and the tc post
+  script refused the run). The CI configuration holds this crossing at
+  1.08 V, where the 0.75 V range read 103.0 ppm/°C and fell to 0.6555 V at
+  85 °C, and the 0.45 V range 85.7 ppm/°C (``signoff sim
+  signoff/velin_crossings.toml tc --corner ff_res_wcs``, commit e86a298).
+  The note on the VREF window at the resistor crossings below gives the
+  cause and the mend.
+- RSEL settling missed its 20 us stretch at ff, 1.08 V and 85 °C
+  (25.8 us) and at ff with high-sheet rppd (21.8 us), as at slow_cold. It
+  still does (see the note on RSEL settling).
+
+The cascoded mirror had mended the PSRR at ss, 1.08 V and 85 °C (24.7 dB
+before it).
+
+VREF window and TC at the resistor crossings
+--------------------------------------------
+
+At ff with high-sheet rppd and 1.08 V, VREF fell to 0.6555 V at 85 °C and
+the TC read 103.0 ppm/°C. At ss with low-sheet rppd, 1.08 V and 85 °C it
+rose to 0.8388 V. Both ends of that 183 mV span lie at 85 °C and the
+window is 180 mV wide, so neither centring nor a shift of the PTAT and
+CTAT balance could mend it.
+
+We split the span with start-ups from the supply ramp at -20, 1, 22, 43,
+64 and 85 °C, as in the tc bench, on copies of the cells changed by hand
+(schematic, 1.08 V, 0.75 V range, commit 40019a2 as the base):
+
+- The threshold of MN1. A CTAT voltage V_X that is linear in temperature
+  moves VREF by its process shift over V_X extrapolated to 0 K. MN1 alone
+  at 0.2 uA reads 198 mV at 27 °C and -0.70 mV/K, so 0.41 V at 0 K, and
+  ss lies 62.8 mV above ff. That is 15.4 % of VREF from ff to ss, and the
+  circuit reads 16.4 %.
+- I1 is a fifth of a unit, I_P + I_C, and I_C falls with V_X, so the
+  ctat loop adds about a tenth to every move of V_X (our estimate). At
+  -20 °C I1 sits 6 % below tt at ff and 7 % above at ss, and at ff it
+  falls 4.6 % from -20 to 85 °C where it falls 2.5 % at tt. The steeper
+  V_X at ff is most of the TC there.
+- The load. The units' current goes as 1/R_sheet and VREF is their
+  current times R_s in parallel with 1 MOhm, so a sheet 10 % high (286
+  against 260 Ohm/sq) moves VREF by -10 % x R_s / (R_s + 1 MOhm), which
+  is -2.5 % with R_s at 340 kOhm. Over the two crossings that is 38 mV.
+- The sheet also sets I1, which moves V_X by about 4.5 mV, 1.1 % of VREF,
+  each way.
+
+Three attempts were made:
+
+1. A larger MN1, 8/64 um. The kit's corner shift of the threshold falls
+   with length and width, and MN1 alone then spans 11.2 % from ff to ss,
+   with 1.75 % each way from the sheet through I1. With R1 at 14 units and
+   R2 at 39 for the new slope, the ctat loop oscillated, because MN1's gate
+   capacitance put the pole at X under the loop's crossover. With XCY at
+   40 x 40 um it settled and ff to ss at 27 °C narrowed to 12.6 %. The
+   larger CTAT share steepened the TC at the crossings, though, to
+   182 ppm/°C at ff with high-sheet rppd and 134 ppm/°C at ss with
+   low-sheet rppd. Dropped.
+2. I1 from the PTAT share alone (a half unit less a half sink copy), which
+   takes the process out of I1. The ctat loop oscillated at tt and ff, and
+   at ss with low-sheet rppd the circuit came up with I1 near zero (0.3 nA,
+   VREF 0.13 V at -20 °C). With I_C above the feed MN1 turns off and the
+   follower raises V_X, which is a second stable state. Dropped. For the
+   analysis only, a fixed ideal current in place of I1 cut the span over
+   the two crossings from 173 to 124 mV with the 8/64 um MN1.
+3. A smaller string, adopted. R_s went from 340 to 180 kOhm with five
+   output units in place of three, so the load takes 15 % of the output
+   current and the sheet moves VREF by 1.5 %. The rppd's TC through the
+   load fell from -43 to -26 ppm/K, and R2 went from 42 to 41.8 units to
+   restore the balance between the two crossings. The string's short units
+   place both ranges (9.955 units above the tap and 8.064 below). The
+   supply current rose by 2.0 uA.
+
+Attempt 3 at the two crossings, from ``signoff run
+signoff/velin_crossings.toml`` on the circuit of commit 9882633:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - VREF over -20 to 85 °C, 0.75 / 0.45 V
+     - TC, 0.75 / 0.45 V
+   * - ff, high-sheet rppd, 1.08 V
+     - 0.6658 to 0.6718 / 0.4023 to 0.4053 V
+     - 84.4 / 71.9 ppm/°C
+   * - ss, low-sheet rppd, 1.08 V
+     - 0.8279 to 0.8343 / 0.4939 to 0.4983 V
+     - 73.8 / 83.8 ppm/°C
+
+The margins to the window are about 6 mV at each end in both ranges. The
+hand-run start-ups above gave 82.7 and 80.5 ppm/°C at ff with high-sheet
+rppd at 1.2 and 1.32 V, and 89.0 and 91.9 ppm/°C in the 0.45 V range at ss
+with low-sheet rppd at the same supplies, so the 0.45 V range at ss and
+1.32 V has the least margin. The cost at the locked corners, from the CI
+run named in the README: the TC at fast_hot rose from 39.3 to 43.4 ppm/°C,
+the TC at tt from 30.4 to 35.0 ppm/°C (stretch row, 40), and the amplifier
+loop's margin at fast_hot fell from 61.3° to 58.2°, with the gates of two
+more output units on GP. The spread of 30 samples fell from
+1.22 % to 1.13 %.
+
+The drawn core kept its layout script, with three short units beside the
+row where there were two. The shorter row moved the OTA to the left, and
+two faults of the script came to light: the ties at the row's ends no
+longer reached the top VSS track, so the bottom VSS track met the rest of
+VSS only through the substrate (signoff's LVS check named a dummy at the
+left end), and in the build of the miller_cap_small fault, with its smaller
+XCC, the GP and CZ columns ran through the sinks' block and left XCC's
+bottom plate open (the stb run fell back to a transient operating point).
+The ties now reach past the top tracks, and the OTA is placed so that its
+GP and CZ columns rise right of both the sinks and XCC.
 
 Mismatch over 300 samples
 -------------------------
@@ -306,15 +393,20 @@ Mismatch over 300 samples
 ``make mismatch`` runs the startup bench at tt and the line bench at
 slow_cold with 300 mismatch samples each, seeds 1 to 300 (the sample
 number is the seed of its run). The figures are from its run at commit
-e86a298, on the extracted core with the mirror, servo and start-up as
-schematics, three cores, 36 min in all.
+dea49b5, on the extracted core with the mirror, servo and start-up as
+schematics, on two and three cores beside other runs (about 16 min for
+the start-up and 21 min for the line runs).
 
-- Spread at tt: sigma over mean 1.077 % (mean 0.74680 V, sigma 8.04 mV),
-  against 1.5 %. VREF ranges from 0.72417 V (seed 101) to 0.76827 V
-  (seed 272). The 30-sample row in CI reads 1.22 %.
+- Spread at tt: sigma over mean 1.189 % (mean 0.75059 V, sigma 8.91 mV),
+  against 1.5 %. VREF ranges from 0.72278 V (seed 237) to 0.77821 V
+  (seed 71). The 30-sample row in CI reads 1.13 %.
 - Low-voltage operation at slow_cold: every sample starts at 1.08 V, and
-  the largest deviation from its own VREF at 1.2 V is 0.053 % (seed 220),
-  against 1 %. Start-up at tt takes 44.4 to 46.3 us over the samples.
+  the largest deviation from its own VREF at 1.2 V is 0.058 % (seed 287),
+  against 1 %. Start-up at tt takes 42.0 to 44.2 us over the samples.
+- The run at commit e86a298, before the string change, gave 1.077 % and
+  0.053 %. The spread has not been split by device group since. The
+  string now has 18 units where it had 34, which is one candidate for the
+  rise.
 
 PSRR: one V_SD for every GP unit
 --------------------------------
@@ -513,11 +605,45 @@ run on commit 4942e27 (extracted core) gives the figures below, in us.
   slow_cold and fast_hot (schematic, the sign-off run recorded in the
   README at commit dd33ac1). The servo that mended the PSRR made it
   slower.
-- Not mended. An anti-windup clamp on the servo's first stage, or a
-  switch that parks it near its working point while RSEL is high, would
-  change the servo loop and the 0.45 V range's supply rejection at every
-  corner. The row is a stretch row that gates nothing, and it stands in the
-  pending list with its figures.
+- After the string change (commit 9882633) the CI configuration reads
+  20.2, 21.0 and 20.6 us at tt, slow_cold and fast_hot (``signoff run
+  signoff/velin.toml`` on the working copy of that commit).
+
+Both slews, of OUT1 from VDD and then of CAS from its rail, run on the
+servo's own currents into XCC (about 8 us each at tt). We tried four
+faster servos on the circuit of commit dea49b5. The settling figures are
+from the rsel bench's stimulus run by hand with typical bipolars, and
+every other figure from ``signoff sim`` on a working copy with the change:
+
+1. Tail (XMT) and second stage (XM7) at twice the current. The step back
+   to 0.75 V took 13.8, 13.3 and 15.1 us at tt, slow_cold and fast_hot, and
+   18.6 us at ff, 1.08 V and 85 °C. The margins held (amplifier loop 59.7,
+   64.6 and 57.5°, servo 78.2, 97.6 and 66.7°) and the skew bench passed,
+   but the PSRR at ss with low-sheet rppd, 1.08 V and 85 °C fell from 45.0
+   to 34.4 dB in the 0.75 V range. There VREF is 0.834 V at 1.08 V, and
+   XM6 at twice the current leaves the first stage too little room.
+2. Three times the current. The step back to 0.75 V took 5.8 to 15.0 us
+   at every corner and crossing, but after CAS was released from VDD with the B
+   sink 5.5 % strong, VREF took 96 us to settle at slow_cold (15 us
+   before), and the skew bench refused the run.
+3. Twice the current with the load, XM6 and XM7 twice as wide, which keeps
+   the first cut's headroom. The step back took 12.7 to 18.1 us, but at
+   slow_cold the skew bench's copy with the A sink strong stayed with its
+   core diodes nearly off after GP was released (R1 drop 7.5 mV against
+   45 mV), and at ss with low-sheet rppd and 85 °C the psrr run's Newton
+   point landed 158 mV from the settled start-up on the OTA.
+4. Only the tail at twice the current. The step back took 13.2 to
+   18.1 us, but the second stage then no longer matches the first, and
+   after GP was released the circuit stayed off at every corner (R1 drop
+   8.9 to 24.6 mV, restart and skew benches).
+
+The servo's currents also decide where CAS goes while the core is off,
+and each of the four changes harmed the start-up or the supply
+rejection. The first cut's servo stays. A clamp that keeps OUT1 near its
+working point while the target is out of reach would shorten the first
+slew without touching the bias, but it needs its own review of the
+start-up. The row is a stretch row that gates nothing, and it stands in
+the pending list with its figures.
 
 Behavioural model
 -----------------
@@ -540,9 +666,10 @@ from the transistor run of the same corner. Its deck places velin_ref with
   units and the sinks. The core's sink gate receives 0.07 to 1.7 % less
   than I_C, most at fast_hot.
 - R_s is the string's voltage over its current, in each range.
-- k is the output units' current over the B unit's current. It is 3.0000
-  with RSEL low. With RSEL high it is 0.46 % above 3 at -20 °C and 0.10 %
-  at 85 °C (tt). The cascodes cannot bring the core units' drains down to
+- k is the output units' current over the B unit's current. It was 3.0000
+  with RSEL low, and with RSEL high 0.46 % above 3 at -20 °C and 0.10 %
+  at 85 °C (tt). With five output units the tt fit of the CI run of
+  commit dea49b5 gives 5.0000, and 0.47 % and 0.11 % above 5. The cascodes cannot bring the core units' drains down to
   0.45 V, below the core diodes, so the output units work at a larger V_SD
   (DB at 0.596 V against VREF at 0.446 V at 27 °C).
 
@@ -609,6 +736,11 @@ at fast_hot is the largest part. With the Q2 array at 1:7 (the planted
 fault, on the same commit at tt) the model follows the circuit, err_mv
 reads 0.056 mV and vref_model_v 0.7199 V, so model_vref_tt fails.
 
+After the string change the CI run of commit dea49b5 reads err_mv 0.028,
+0.017 and 0.128 mV at tt, slow_cold and fast_hot, with vref_model_v
+0.7505 V at tt, and the Q2 fault's model reads 0.7231 V. The defaults in
+``model/velin_ref.va`` are the tt fit of that circuit.
+
 Five failures came on the way:
 
 - A first cut ran the blocks in a second deck, velin_ref with the GC line
@@ -665,7 +797,9 @@ same hinted Newton point, and asks ngspice for ``.noise`` at VREF with a
 summary at every frequency, so that every device's density is kept. The
 band figure is our own integration of the density; the run fails if it
 differs by more than 1 % from ngspice's own integration over a linear sweep
-of the band.
+of the band. The figures are from the noise run of ``make datasheet`` at
+commit dea49b5. The run at commit db5f4f9, before the string change, read
+within 1 % of them (151 uV rms at tt).
 
 .. list-table:: Output noise, 0.75 V range (0.45 V range in the last column)
    :header-rows: 1
@@ -677,45 +811,45 @@ of the band.
      - 0.5 to 150 Hz (uV rms)
      - 0.5 to 150 Hz, 0.45 V (uV rms)
    * - tt
-     - 62.8
-     - 19.9
-     - 2.45
-     - 151
-     - 89.7
+     - 62.4
+     - 19.8
+     - 2.44
+     - 150
+     - 89.4
    * - slow_cold
-     - 66.5
+     - 66.6
      - 21.1
      - 2.47
-     - 159
+     - 160
      - 95.6
    * - fast_hot
-     - 60.6
-     - 19.2
-     - 2.60
-     - 146
-     - 86.2
+     - 59.7
+     - 19.0
+     - 2.57
+     - 144
+     - 85.6
    * - ff_res_wcs
-     - 57.9
+     - 58.1
      - 18.4
-     - 2.37
-     - 139
-     - 83.8
+     - 2.38
+     - 140
+     - 84.0
    * - ss_res_bcs_hot
-     - 69.8
-     - 22.1
-     - 2.75
-     - 168
-     - 97.9
+     - 68.7
+     - 21.8
+     - 2.71
+     - 165
+     - 97.3
 
 - Flicker noise is 98 to 99 % of the band power at every corner. The PMOS
   devices give 95 %, the NMOS 4.5 %, the npn13G2 array 0.04 % and the rppd
   resistors 0.1 %. The 0.45 V range reads 0.6 of the 0.75 V range, the tap
   ratio, because the noise is that of the current into the string.
 - The largest contributor is XPB, the GP unit of the B branch (16/8 um),
-  with 35 to 41 % of the band power. Next come the OTA load pair (M3 and
+  with 36 to 42 % of the band power. Next come the OTA load pair (M3 and
   M4, each drawn as two 2/8 um fingers), 16 to 39 % together, and the GC
-  units XPK1 and XPC1 (4/8 um), 12 to 28 % together. XPA gives 4.1 % at tt
-  against 39.1 % for XPB. The amplifier balances A against B, so a noise
+  units XPK1 and XPC1 (4/8 um), 12 to 29 % together. In the run at commit
+  db5f4f9, XPA gave 4.1 % at tt against 39.1 % for XPB. The amplifier balances A against B, so a noise
   current in the B unit reaches the unit current with a gain of about
   1 + 1/ln 8 = 1.48 and one in the A unit with 1/ln 8 = 0.48, which is the
   factor of 9.5 in power.
@@ -749,8 +883,10 @@ Power-down current
 
 The powerdown bench starts the cell from the ramp, lets EN fall through
 1 kOhm with a 100 ns edge at 100 us and records 400 ms, one copy per range.
+The first table is from the powerdown run of ``make datasheet`` at commit
+db5f4f9.
 
-.. list-table:: Supply current with EN low
+.. list-table:: Supply current with EN low, commit db5f4f9
    :header-rows: 1
 
    * - Corner
@@ -797,11 +933,54 @@ fast_hot, where the leakage is largest, is it there within 0.4 ms.
   edge and climbed on leakage to 1.19 V over about 15 ms, and only then did
   XM6 stop. In the 0.45 V range CAS sits at VSS in operation, OUT1 is
   already near VDD and the current falls to the leakage within 2 ms.
-- Not fixed here, because either fix changes the restart: a PMOS that
-  pulls OUT1 to VDD while EN is low (the servo then needs EN or ENB), or
-  XPDC replaced by a pull-up on CAS, which the start-up's XKC already
-  overrides while the injector is on. Either needs the restart and skew
-  benches again at every corner.
+- Fix (commit dea49b5): XPDC gave way to XPUC, a PMOS that pulls CAS to
+  VDD while EN is low, as GP and GC are pulled. XM6 then pulls the same
+  way and holds no current, and XM7 has lost its bias. The start-up's XKC
+  pulls CAS low again while the injector is on, so the restart after EN
+  rises and the release of CAS held at VDD are the cases to watch. In
+  ``signoff sim`` runs of the restart bench on the fixed circuit they read
+  31.6 and 17.6 us at tt, 39.1 and 15.3 us at slow_cold and 31.8 and
+  28.1 us at fast_hot. The powerdown run of ``make datasheet`` at commit
+  dea49b5 gives the table below. The current falls to its final value
+  within 1.9 ms at every corner, in both ranges.
+
+.. list-table:: Supply current with EN low, commit dea49b5
+   :header-rows: 1
+
+   * - Corner
+     - Settled (nA)
+     - 1 ms after EN falls, 0.75 V range (nA)
+     - Within 10 % of settled, 0.75 V range (ms)
+     - Within 10 %, 0.45 V range (ms)
+   * - tt
+     - 4.65
+     - 4.65
+     - 0.07
+     - 0.06
+   * - slow_cold
+     - 0.142
+     - 0.181
+     - 1.9
+     - 1.9
+   * - fast_hot
+     - 124
+     - 124
+     - 0.004
+     - 0.004
+   * - ff_res_wcs
+     - 14.8
+     - 14.8
+     - 0.02
+     - 0.02
+   * - ss_res_bcs_hot
+     - 13.9
+     - 13.9
+     - 0.02
+     - 0.02
+
+The settled current rose at fast_hot from 107 to 124 nA. The leakage has
+not been split by device. The two added output units and XPUC in place
+of XPDC are the changes since the first table.
 
 The bench first checked the end of the record against a DC operating
 point with EN low. That point agreed at tt (4.34 nA) but needed ngspice's
@@ -816,23 +995,28 @@ Supply current and VREF against VDD
 -----------------------------------
 
 The idd_vdd bench starts both ranges from a ramp at each level from 1.0 to
-1.4 V in 40 mV steps, at tt. The supply current reads 8.81, 8.88 and
-8.94 uA at 1.08, 1.2 and 1.32 V in the 0.75 V range, and 8.72, 8.79 and
-8.85 uA in the 0.45 V range. Across 1.08 to 1.32 V, VREF moves by 1.7 mV/V
-in the 0.75 V range and by -2.2 mV/V in the 0.45 V range. Both ranges start
-and settle from 1.0 V, the lowest level of the sweep.
+1.4 V in 40 mV steps, at tt. In the run of ``make datasheet`` at commit
+dea49b5 the supply current reads 10.81, 10.88 and 10.95 uA at 1.08, 1.2 and
+1.32 V in the 0.75 V range, and 10.73, 10.80 and 10.86 uA in the 0.45 V
+range. Across 1.08 to 1.32 V, VREF moves by 1.7 mV/V in the 0.75 V range
+and by -3.4 mV/V in the 0.45 V range. Both ranges start and settle from
+1.0 V, the lowest level of the sweep. At commit db5f4f9, with the 340 kOhm
+string, the current read 8.88 uA at 1.2 V and the 0.45 V range moved by
+-2.2 mV/V.
 
 Other findings of the datasheet runs
 ------------------------------------
 
-- The tc run of ``signoff/velin_crossings.toml`` fails at ff_res_wcs. The
-  circuit starts, but VREF in the 0.75 V range falls from 0.6626 V at 1 °C
-  to 0.6555 V at 85 °C and leaves the post script's 0.66 V window from
-  64 °C on, so crossing_tc and crossing_tc_045 are not measured. This is
-  the spread of resistors against transistors that the crossing table
-  above already showed near the 0.66 V limit; ``make datasheet`` draws the
-  curve and marks it failed.
-- On the extracted core the rsel stretch row reads 20.7 us at tt, over its
-  20 us.
-- VREF overshoots to 1.01 V about 20 us into the start-up at tt before it
-  settles, which the load sees.
+- In the runs at commit db5f4f9 the tc run of
+  ``signoff/velin_crossings.toml`` failed at ff_res_wcs, because VREF in
+  the 0.75 V range fell to 0.6555 V at 85 °C and left the post script's
+  0.66 V window from 64 °C on. The string change mended it (see the note
+  on the VREF window at the resistor crossings), and the run at commit
+  dea49b5 reads 84.4 ppm/°C there.
+- On the extracted core the rsel stretch row reads 20.2 us at tt (commit
+  dea49b5), over its 20 us.
+- VREF overshoots to 1.13 V about 20 us into the start-up at tt before it
+  settles, which the load sees (startup run of ``make datasheet`` at
+  commit dea49b5). At commit db5f4f9 the peak was 1.01 V. The injector
+  pulls GP low while the core starts, and the output units then drive the
+  string towards VDD.

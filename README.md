@@ -8,7 +8,7 @@ velin-ref is a current-mode bandgap reference on IHP SG13G2 for the biopotential
 
  ptat_core (Q1 16 x 1, Q2 128 x 1, R1) ── A, B ──► ota ── GP ──► mirror, GP units (each I_P + I_C)
  mirror, GP units ── cascodes on CAS ──► A, B (core), Y (ctat bias), SNS (startup)
- mirror, GP units, 3 output units ──► VREF
+ mirror, GP units, 5 output units ──► VREF
  servo ── holds DB (the B unit's drain) at VREF through CAS
  ctat (MN1, MN2, R2) ── GC ──► mirror, GC units ──► IBIAS (ota, servo), ISNK ──► NMOS sinks at A and B
  VREF ──► string (R_s, tap, RSEL switch) and the load, 10 pF ∥ 1 MΩ
@@ -24,41 +24,49 @@ Besides the transistor netlists, velin-ref has a Verilog-A model in `model/velin
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit 370436e, with an empty HOME (25 min 23 s on eight cores shared with other runs). An earlier run on commit 4942e27 gave the same figures. In every run velin_core is its layout extracted by Magic with wire capacitance, and the mirror, servo and start-up are schematics. signoff's table labels every row "on the schematic", although the velin_core in each run's netlist (its cells.spice) is the extraction. The specification's rows on the extracted core (TC, PSRR, phase margin and the TC stretch) are judged on it. The model row compares the Verilog-A model with that same circuit.
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit dea49b5, with an empty HOME (19 min 21 s on eight cores shared with other runs). In every run velin_core is its layout extracted by Magic with wire capacitance, and the mirror, servo and start-up are schematics. signoff's table labels every row "on the schematic", although the velin_core in each run's netlist (its cells.spice) is the extraction. The specification's rows on the extracted core (TC, PSRR, phase margin and the TC stretch) are judged on it. The model row compares the Verilog-A model with that same circuit.
 
 | Row | Specification | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| VREF, 0.75 V range | 0.7425 to 0.7575 V at tt, 0.66 to 0.84 V | 0.74727 V | 0.78027 V | 0.70922 V | met |
-| VREF, 0.45 V range | 0.4455 to 0.4545 V at tt, 0.396 to 0.504 V | 0.44643 V | 0.47153 V | 0.42048 V | met |
-| TC, box method, 0.75 V range | ≤ 100 ppm/°C | 30.4 | 35.7 | 39.3 | met, extracted core |
-| TC, box method, 0.45 V range | ≤ 100 ppm/°C | 25.3 | 30.6 | 39.0 | met, extracted core |
-| TC at tt (stretch) | ≤ 40 ppm/°C | 30.4 | | | met, extracted core |
-| VREF spread, 30 seeds | sigma/mean ≤ 1.5 % at tt | 1.22 % | | | met |
-| Low-voltage deviation, 30 seeds, worst | ≤ 1 % at slow_cold | | 0.046 % | | met |
-| PSRR at 1 kHz, worse range | ≥ 40 dB | 54.3 dB | 48.5 dB | 51.1 dB | met, extracted core |
-| Phase margin, amplifier loop | ≥ 50° | 64.0° | 67.7° | 61.3° | met, extracted core |
-| Start-up, 1 % of final | ≤ 100 us | 45.3 us | 51.5 us | 44.2 us | met |
-| Supply current | ≤ 12 uA at tt | 8.87 uA | | | met |
-| RSEL settling to 0.1 %, worse step (stretch) | ≤ 20 us | 20.7 us | 20.9 us | 21.5 us | missed, pending |
-| Model against transistors, -20 to 85 °C, both ranges | ≤ 1.5 mV | 0.052 mV | 0.016 mV | 0.195 mV | met |
+| VREF, 0.75 V range | 0.7425 to 0.7575 V at tt, 0.66 to 0.84 V | 0.75050 V | 0.79120 V | 0.70594 V | met |
+| VREF, 0.45 V range | 0.4455 to 0.4545 V at tt, 0.396 to 0.504 V | 0.44944 V | 0.47730 V | 0.42109 V | met |
+| TC, box method, 0.75 V range | ≤ 100 ppm/°C | 35.0 | 28.2 | 43.4 | met, extracted core |
+| TC, box method, 0.45 V range | ≤ 100 ppm/°C | 34.2 | 18.2 | 46.6 | met, extracted core |
+| TC at tt (stretch) | ≤ 40 ppm/°C | 35.0 | | | met, extracted core |
+| VREF spread, 30 seeds | sigma/mean ≤ 1.5 % at tt | 1.13 % | | | met |
+| Low-voltage deviation, 30 seeds, worst | ≤ 1 % at slow_cold | | 0.049 % | | met |
+| PSRR at 1 kHz, worse range | ≥ 40 dB | 54.3 dB | 48.6 dB | 51.2 dB | met, extracted core |
+| Phase margin, amplifier loop | ≥ 50° | 60.9° | 65.2° | 58.2° | met, extracted core |
+| Start-up, 1 % of final | ≤ 100 us | 42.9 us | 48.9 us | 43.0 us | met |
+| Supply current | ≤ 12 uA at tt | 10.88 uA | | | met |
+| RSEL settling to 0.1 %, worse step (stretch) | ≤ 20 us | 20.2 us | 21.0 us | 20.6 us | missed, pending |
+| Model against transistors, -20 to 85 °C, both ranges | ≤ 1.5 mV | 0.028 mV | 0.017 mV | 0.128 mV | met |
 
 The project adds its own rows, all met in the same run against 50° or 100 us:
 
 | Row | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Phase margin, ctat loop | 87.0° | 87.7° | 86.3° |
-| Phase margin, cascode servo loop | 65.5° | 72.2° | 66.1° |
-| Restart after GP is held at VSS | 32.6 us | 22.2 us | 19.9 us |
-| Restart after EN goes high | 33.7 us | 42.6 us | 33.1 us |
-| Restart after a 10 us dip to 0.9 V | 18.9 us | 14.4 us | 19.3 us |
-| Restart after CAS is held at VDD | 20.4 us | 16.8 us | 30.0 us |
-| Worst of start-up and restarts, A sink 5.5 % strong | 47.2 us | 53.4 us | 46.6 us |
-| Worst of start-up and restarts, B sink 5.5 % strong | 47.4 us | 52.8 us | 47.6 us |
-| Model VREF at 27 °C, 0.75 V range | 0.74728 V | | |
+| Phase margin, ctat loop | 86.3° | 86.9° | 85.6° |
+| Phase margin, cascode servo loop | 66.4° | 73.3° | 65.5° |
+| Restart after GP is held at VSS | 31.6 us | 19.2 us | 17.3 us |
+| Restart after EN goes high | 31.6 us | 39.1 us | 31.8 us |
+| Restart after a 10 us dip to 0.9 V | 23.9 us | 14.3 us | 17.9 us |
+| Restart after CAS is held at VDD | 17.6 us | 15.3 us | 28.1 us |
+| Worst of start-up and restarts, A sink 5.5 % strong | 45.0 us | 51.1 us | 45.6 us |
+| Worst of start-up and restarts, B sink 5.5 % strong | 45.3 us | 50.4 us | 46.6 us |
+| Model VREF at 27 °C, 0.75 V range | 0.75051 V | | |
 
-Two crossings of the ranges run in CI as their own configuration (schematic throughout). With ff devices and high-sheet rppd at 1.08 V and 27 °C, VREF reads 0.66213 V and 0.40010 V, start-up 48.8 us, PSRR 49.1 dB, phase margins 66.8° and 69.2°. With ss devices and low-sheet rppd at 1.08 V and 85 °C, VREF reads 0.83847 V and 0.49659 V, start-up 49.3 us, PSRR 43.0 dB, phase margins 62.1° and 80.6°. The TC rows miss at the first of them, where VREF falls below its window at 64 °C and above (103.0 ppm/°C, box method by hand on the run's raw file). They stand in `signoff/pending`, and the design notes give the reason.
+Two crossings of the ranges run in CI as their own configuration (schematic throughout), both at 1.08 V, with every row met:
 
-All four planted faults are caught: the 1:7 Q2 array by vref_tt (0.71991 V) and by the model's VREF (0.71993 V), the Miller capacitor at a tenth by pm (-37.8° to -18.6°), and a shorted R1 unit in the drawn core by the core's resistor-ratio row. The velin and velin_core configurations end SIGNOFF PASS, and velin_crossings ends SIGNOFF OPEN on its two TC rows. CI prints `signoff/pending` at its end.
+| Row | ff, high-sheet rppd, 27 °C | ss, low-sheet rppd, 85 °C |
+|---|---|---|
+| VREF, 0.75 / 0.45 V range | 0.67144 / 0.40500 V | 0.83420 / 0.49828 V |
+| TC, box method, 0.75 / 0.45 V range | 84.4 / 71.9 ppm/°C | 73.8 / 83.8 ppm/°C |
+| PSRR at 1 kHz, worse range | 49.0 dB | 44.9 dB |
+| Phase margin, amplifier and servo loops | 63.8° and 68.9° | 60.1° and 79.2° |
+| Start-up, 1 % of final | 46.6 us | 47.8 us |
+
+All four planted faults are caught: the 1:7 Q2 array by vref_tt (0.72309 V) and by the model's VREF (0.72310 V), the Miller capacitor at a tenth by pm (-33.5° to -14.2°), and a shorted R1 unit in the drawn core by the core's resistor-ratio row. All three configurations end SIGNOFF PASS. The RSEL stretch row gates nothing and stands in `signoff/pending`, which CI prints at its end.
 
 The datasheet (`doc/datasheet.rst`) adds the curves, the noise, the power-down current and the supply current against VDD.
 
