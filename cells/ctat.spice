@@ -9,7 +9,7 @@ XMN1 Y X VSS VSS sg13_lv_nmos w=4u l=8u ng=1
 XMN2 GC YG X VSS sg13_lv_nmos w=4u l=2u ng=1
 
 * R2, 41.8 units of 10 kOhm
-* The short unit sets the balance of the CTAT and PTAT shares, to 0.1 %.
+* The short unit balances the TC between the two resistor crossings.
 XR2_1 X R2_1 VSS rppd w=1u l=38.4u b=0
 XR2_2 R2_1 R2_2 VSS rppd w=1u l=38.4u b=0
 XR2_3 R2_2 R2_3 VSS rppd w=1u l=38.4u b=0

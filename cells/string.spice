@@ -3,8 +3,8 @@
 
 * upper segment, VREF to TAP
 * About 180 kOhm in all, so the 1 MOhm load takes under 16 % of the output
-* current and the rppd sheet spread moves VREF by 1.5 % where 340 kOhm gave
-* 2.5 %. The short units place VREF and the tap.
+* current and a 10 % rppd sheet shift moves VREF by 1.5 % where 340 kOhm
+* gave 2.5 %. The short units place VREF and the tap.
 XRT_1 VREF RT_1 VSS rppd w=1u l=38.4u b=0
 XRT_2 RT_1 RT_2 VSS rppd w=1u l=38.4u b=0
 XRT_3 RT_2 RT_3 VSS rppd w=1u l=38.4u b=0

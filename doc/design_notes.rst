@@ -350,7 +350,8 @@ Three attempts were made:
    supply current rose by 2.0 uA.
 
 Attempt 3 at the two crossings, from ``signoff run
-signoff/velin_crossings.toml`` on the circuit of commit 9882633:
+signoff/velin_crossings.toml`` on the circuit of commit 9882633 (every
+block a schematic):
 
 .. list-table::
    :header-rows: 1
@@ -612,8 +613,10 @@ run on commit 4942e27 (extracted core) gives the figures below, in us.
 Both slews, of OUT1 from VDD and then of CAS from its rail, run on the
 servo's own currents into XCC (about 8 us each at tt). We tried four
 faster servos on the circuit of commit dea49b5. The settling figures are
-from the rsel bench's stimulus run by hand with typical bipolars, and
-every other figure from ``signoff sim`` on a working copy with the change:
+from the rsel bench's stimulus run by hand on the schematic with typical
+bipolars, and every other figure from ``signoff sim`` on a working copy
+with the change (extracted core at the three corners, schematic at the
+crossings):
 
 1. Tail (XMT) and second stage (XM7) at twice the current. The step back
    to 0.75 V took 13.8, 13.3 and 15.1 us at tt, slow_cold and fast_hot, and
@@ -798,7 +801,8 @@ summary at every frequency, so that every device's density is kept. The
 band figure is our own integration of the density; the run fails if it
 differs by more than 1 % from ngspice's own integration over a linear sweep
 of the band. The figures are from the noise run of ``make datasheet`` at
-commit dea49b5. The run at commit db5f4f9, before the string change, read
+commit dea49b5, on the extracted core with the other blocks as
+schematics. The run at commit db5f4f9, before the string change, read
 within 1 % of them (151 uV rms at tt).
 
 .. list-table:: Output noise, 0.75 V range (0.45 V range in the last column)
@@ -941,7 +945,8 @@ fast_hot, where the leakage is largest, is it there within 0.4 ms.
   ``signoff sim`` runs of the restart bench on the fixed circuit they read
   31.6 and 17.6 us at tt, 39.1 and 15.3 us at slow_cold and 31.8 and
   28.1 us at fast_hot. The powerdown run of ``make datasheet`` at commit
-  dea49b5 gives the table below. The current falls to its final value
+  dea49b5 (extracted core, the other blocks as schematics) gives the table
+  below. The current falls to its final value
   within 1.9 ms at every corner, in both ranges.
 
 .. list-table:: Supply current with EN low, commit dea49b5
@@ -996,7 +1001,7 @@ Supply current and VREF against VDD
 
 The idd_vdd bench starts both ranges from a ramp at each level from 1.0 to
 1.4 V in 40 mV steps, at tt. In the run of ``make datasheet`` at commit
-dea49b5 the supply current reads 10.81, 10.88 and 10.95 uA at 1.08, 1.2 and
+dea49b5 (extracted core) the supply current reads 10.81, 10.88 and 10.95 uA at 1.08, 1.2 and
 1.32 V in the 0.75 V range, and 10.73, 10.80 and 10.86 uA in the 0.45 V
 range. Across 1.08 to 1.32 V, VREF moves by 1.7 mV/V in the 0.75 V range
 and by -3.4 mV/V in the 0.45 V range. Both ranges start and settle from
