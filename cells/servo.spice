@@ -7,19 +7,25 @@ XMT TAIL IBIAS VSS VSS sg13_lv_nmos w=1u l=8u ng=1
 * INPUT PAIR
 * SENSE on the diode side, so that SENSE above REF pulls CAS down. 64 um2
 * keeps the offset near 1 mV, which costs under 1 mV/V of supply rejection.
-XM1 N1 SENSE TAIL VSS sg13_lv_nmos w=8u l=8u ng=1
-XM2 OUT1 REF TAIL VSS sg13_lv_nmos w=8u l=8u ng=1
+* Long and narrow, so the pair's V_GS exceeds the load's V_SG: the pair then
+* keeps its gain with both inputs at VDD, where a railed GP leaves DB and
+* VREF after a slow supply ramp or sag. With 8/8 um pairs on 2/8 um loads it
+* went into triode there, CAS stayed high and held the core below its PTAT
+* point, a second operating point.
+XM1 N1 SENSE TAIL VSS sg13_lv_nmos w=2u l=32u ng=1
+XM2 OUT1 REF TAIL VSS sg13_lv_nmos w=2u l=32u ng=1
 
 * LOAD
-XM3 N1 N1 VDD VDD sg13_lv_pmos w=2u l=8u ng=1
-XM4 OUT1 N1 VDD VDD sg13_lv_pmos w=2u l=8u ng=1
+* Wide and short, in weak inversion, for a low V_SG at the same area.
+XM3 N1 N1 VDD VDD sg13_lv_pmos w=8u l=2u ng=1
+XM4 OUT1 N1 VDD VDD sg13_lv_pmos w=8u l=2u ng=1
 
 * SECOND STAGE
 * CAS must swing from under 0.3 V, where the cascodes hold the drains at
 * VREF, down to VSS in the 0.45 V range, which a single stage with an NMOS
 * pair cannot reach.
-XM6_1 CAS OUT1 VDD VDD sg13_lv_pmos w=2u l=8u ng=1
-XM6_2 CAS OUT1 VDD VDD sg13_lv_pmos w=2u l=8u ng=1
+XM6_1 CAS OUT1 VDD VDD sg13_lv_pmos w=8u l=2u ng=1
+XM6_2 CAS OUT1 VDD VDD sg13_lv_pmos w=8u l=2u ng=1
 XM7 CAS IBIAS VSS VSS sg13_lv_nmos w=1u l=8u ng=1
 
 * COMPENSATION
