@@ -57,7 +57,7 @@ SWEEPS := sweeps/velin_sweeps.toml
 CROSSINGS := sweeps/velin_crossings_all.toml
 JOBS ?= 3
 
-.PHONY: decompose step crossings mismatch datasheet
+.PHONY: decompose step crossings mismatch datasheet ramps
 
 # PSRR at 1 kHz split by device group
 decompose:
@@ -70,6 +70,14 @@ step:
 # Specification rows at the crossings of the supply, process and temperature ranges
 crossings:
 	signoff run $(CROSSINGS) -j $(JOBS) --out build/crossings
+
+# Supply ramps of 10 us to 10 ms and sags to 0.9 to 0.6 V at every corner
+# and crossing, schematic
+RAMPS := sweeps/velin_ramps.toml
+
+ramps:
+	mkdir -p build/ramps
+	set -o pipefail; signoff run $(RAMPS) -j $(JOBS) --out build/ramps/run 2>&1 | tee build/ramps/ramps.log
 
 # 300 mismatch samples of start-up at tt and of low-voltage operation at slow_cold
 mismatch:

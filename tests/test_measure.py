@@ -6,6 +6,7 @@ from velin.measure import (
     box_tc_ppm,
     gain_crossover_hz,
     loop_gain_tian,
+    overshoot_pct,
     phase_margin_deg,
     psrr_db,
     settle_time,
@@ -156,6 +157,31 @@ def test_settle_bad_tolerance_and_order():
         settle_time(TIME, v, 0.0)
     with pytest.raises(ValueError, match="sorted"):
         settle_time(TIME[::-1], v, 0.01)
+
+
+# OVERSHOOT
+
+def test_overshoot_of_a_damped_step():
+    # A second-order step with zeta 0.5 peaks at exp(-pi zeta / sqrt(1 - zeta^2)) = 16.3 %.
+    zeta, wn = 0.5, 2 * np.pi * 1e5
+    t = np.linspace(0, 50e-6, 20001)
+    wd = wn * np.sqrt(1 - zeta ** 2)
+    v = 0.75 * (1 - np.exp(-zeta * wn * t) * (np.cos(wd * t) + zeta / np.sqrt(1 - zeta ** 2) * np.sin(wd * t)))
+    assert overshoot_pct(v, 0.75) == pytest.approx(16.30, abs=0.01)
+    assert overshoot_pct(v[::-1], 0.75) == pytest.approx(16.30, abs=0.01)
+
+
+def test_overshoot_is_zero_below_final_and_scales_with_final():
+    assert overshoot_pct(np.linspace(0.0, 0.45, 50), 0.45) == 0.0
+    assert overshoot_pct(np.array([0.0, 1.0, 0.5]), 0.5) == pytest.approx(100.0)
+    assert overshoot_pct(np.array([0.0, 1.0, 0.5]), 0.25) == pytest.approx(300.0)
+
+
+@pytest.mark.parametrize("v, final", [(np.array([0.1, np.nan, 0.2]), 0.2), (np.array([0.1, 0.2]), 0.0),
+                                      (np.array([0.1, 0.2]), -0.2), (np.array([0.3]), 0.2)])
+def test_overshoot_bad_input(v, final):
+    with pytest.raises(ValueError):
+        overshoot_pct(v, final)
 
 
 # PSRR

@@ -55,3 +55,36 @@ def test_truncated_raw_file_exits_non_zero(raw_dir, tmp_path, monkeypatch, capsy
 
 def test_unknown_bench_is_refused(capsys):
     assert post.main(["post", "unknown"]) == 2
+
+
+@pytest.mark.parametrize("vref, window", [(0.61, post.STARTED_075), (0.89, post.STARTED_075),
+                                          (0.37, post.STARTED_045), (0.53, post.STARTED_045)])
+def test_started_band_passes_a_mismatch_sample_off_the_window(vref, window):
+    post.check_started("case", post.nominal_r1_drop(85.0), vref, 85.0, window)
+
+
+# The railed state holds VREF a few millivolts under VDD, 1.07 V at 1.08 V.
+@pytest.mark.parametrize("vref, window", [(1.07, post.STARTED_075), (1.07, post.STARTED_045),
+                                          (0.02, post.STARTED_075), (0.75, post.STARTED_045)])
+def test_started_band_refuses_other_states(vref, window):
+    with pytest.raises(post.NotStarted):
+        post.check_started("case", post.nominal_r1_drop(27.0), vref, 27.0, window)
+
+
+@pytest.mark.parametrize("text, seconds", [("10u", 10e-6), ("1m", 1e-3), ("3M", 3e-3), ("2.5e-4", 2.5e-4)])
+def test_parameter_seconds(monkeypatch, text, seconds):
+    monkeypatch.setenv("SIGNOFF_RAMP", text)
+    assert post.parameter_seconds("SIGNOFF_RAMP") == pytest.approx(seconds)
+
+
+@pytest.mark.parametrize("text", ["", "fast", "10x"])
+def test_parameter_seconds_refuses_garbage(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_RAMP", text)
+    with pytest.raises(ValueError):
+        post.parameter_seconds("SIGNOFF_RAMP")
+
+
+def test_parameter_seconds_unset(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_RAMP", raising=False)
+    with pytest.raises(RuntimeError):
+        post.parameter_seconds("SIGNOFF_RAMP")

@@ -24,7 +24,7 @@ SETTLE_CONTROL = """\
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-tran 200n 800u 798u
+tran 200n 500u 498u
 write settle.raw all
 .endc
 """
@@ -290,7 +290,7 @@ def stb():
     folder, hints = hinted_ac("stb")
     point = check_against_hints(os.path.join(folder, "stb_op.raw"), hints)
     post.check_started("operating point", float(post.r1_drop_of(point, "")[0]),
-                       float(point.vector("v(vref)").real[0]), post.corner_temp(), post.WINDOW_075)
+                       float(point.vector("v(vref)").real[0]), post.corner_temp(), post.STARTED_075)
     plots = read_raw(os.path.join(folder, "stb.raw"))
     for label, node, probe, first in (("pm_deg", "v(gpo)", "i(vprobe_gp)", 0),
                                       ("ctat_pm_deg", "v(yo)", "i(vprobe_y)", 2),
@@ -310,7 +310,7 @@ def psrr():
     temp = post.corner_temp()
     plot = find_plot(read_raw(os.path.join(folder, "psrr.raw")), "ac")
     worst = np.inf
-    for label, suffix, window in (("psrr_075_db", "low", post.WINDOW_075), ("psrr_045_db", "high", post.WINDOW_045)):
+    for label, suffix, window in (("psrr_075_db", "low", post.STARTED_075), ("psrr_045_db", "high", post.STARTED_045)):
         post.check_started(f"operating point, {label}", float(post.r1_drop_of(point, f"x{suffix}.")[0]),
                            float(point.vector(f"v(vref_{suffix})").real[0]), temp, window)
         value = measure.psrr_db(plot.scale, plot.vector(f"v(vref_{suffix})"), plot.vector(f"v(vdd_{suffix})"))

@@ -138,6 +138,16 @@ def settle_time(t, v, tol_frac, t_start=0.0, final=None):
     return float(t_cross - t_start)
 
 
+# OVERSHOOT
+
+def overshoot_pct(v, final):
+    """Peak of v above final, in percent of final; 0.0 if v never exceeds it."""
+    v = _real_array(v, "v")
+    if not np.isfinite(final) or final <= 0:
+        raise ValueError(f"final={final} must be positive")
+    return float(max(v.max() / final - 1.0, 0.0) * 100)
+
+
 # PSRR
 
 def psrr_db(freq, v_out, v_supply, at_hz=1e3):

@@ -12,6 +12,14 @@ PTAT_RATIO = 8
 WINDOW_075 = (0.66, 0.84)
 WINDOW_045 = (0.396, 0.504)
 
+# The AC benches judge supply rejection and loop margins per mismatch
+# sample, whose VREF may leave the nominal window that the startup and rsel
+# benches hold. They prove a started circuit by the R1 drop and by VREF
+# within 20 % of the range's value, which every other DC state misses by far:
+# VREF sits near VDD in the railed state and near VSS with the core off.
+STARTED_075 = (0.6, 0.9)
+STARTED_045 = (0.36, 0.54)
+
 
 class NotStarted(RuntimeError):
     pass
@@ -193,9 +201,102 @@ def skew():
         figure(label, worst * 1e6)
 
 
+RANGES = (("075", "low", WINDOW_075), ("045", "high", WINDOW_045))
+
+
+def range_copies(copy):
+    """(label, VREF vector, instance prefix, window) for each range of a
+    bench's copy: XCOPY_LOW and XCOPY_HIGH, or XDUT_LOW and XDUT_HIGH with
+    VREF at vref_low and vref_high for copy None."""
+    if copy is None:
+        return [(label, f"v(vref_{suffix})", f"xdut_{suffix}.", window) for label, suffix, window in RANGES]
+    return [(label, f"v(vref_{copy}_{suffix})", f"x{copy}_{suffix}.", window) for label, suffix, window in RANGES]
+
+
+def recovery(plot, t, copy, start, stop, temp, peak_from=0.0):
+    """Per range, from the record up to stop: the settling to 1 % after
+    start and the peak over the final value from peak_from on, once the cell
+    is shown started at stop."""
+    keep = t <= stop + 1e-12
+    peak_part = keep & (t >= peak_from)
+    figures = {}
+    for label, vector, prefix, window in range_copies(copy):
+        vref = plot.vector(vector).real
+        check_started(f"{label} at {stop * 1e6:g} us", value_at(t, r1_drop_of(plot, prefix), stop),
+                      value_at(t, vref, stop), temp, window)
+        final = mean_between(t, vref, stop - 5e-6, stop)
+        figures[f"settle_{label}_us"] = measure.settle_time(t[keep], vref[keep], 0.01, t_start=start) * 1e6
+        figures[f"peak_{label}_pct"] = measure.overshoot_pct(vref[peak_part], final)
+    return figures
+
+
+def worst(figures, name):
+    return max(value for key, value in figures.items() if key.startswith(f"{name}_"))
+
+
+# Slow ramp ends at 1 ms and settles to 1.3 ms; the sag then starts and is
+# back at 2.5 ms.
+RAMP_END, RAMP_WINDOW_END = 1e-3, 1.3e-3
+SAG_END = 2.5e-3
+
+
+def ramp():
+    plot, t = tran(run_file("ramp.raw"))
+    temp = corner_temp()
+    slow = recovery(plot, t, "slow", RAMP_END, RAMP_WINDOW_END, temp)
+    fast = recovery(plot, t, "fast", 0.0, t[-1], temp)
+    sag = recovery(plot, t, "slow", SAG_END, t[-1], temp, peak_from=RAMP_WINDOW_END)
+    for label, _, _ in RANGES:
+        figure(f"ramp_settle_{label}_us", slow[f"settle_{label}_us"])
+        figure(f"sag_settle_{label}_us", sag[f"settle_{label}_us"])
+        figure(f"peak_slow_{label}_pct", slow[f"peak_{label}_pct"])
+        figure(f"peak_fast_{label}_pct", fast[f"peak_{label}_pct"])
+        figure(f"peak_sag_{label}_pct", sag[f"peak_{label}_pct"])
+    figure("ramp_settle_us", worst(slow, "settle"))
+    figure("sag_settle_us", worst(sag, "settle"))
+    figure("overshoot_pct", max(worst(slow, "peak"), worst(fast, "peak")))
+
+
+def ramps():
+    """The ramps sweep: settling after a ramp of $SIGNOFF_RAMP."""
+    plot, t = tran(run_file("ramps.raw"))
+    ramp_end = parameter_seconds("SIGNOFF_RAMP")
+    figures = recovery(plot, t, None, ramp_end, t[-1], corner_temp())
+    for name, value in figures.items():
+        figure(name, value)
+    figure("settle_us", worst(figures, "settle"))
+    figure("peak_pct", worst(figures, "peak"))
+
+
+SAG_START, SAG_BACK = 200e-6, 1.4e-3
+
+
+def sags():
+    """The sags sweep: settling after the supply is back from $SIGNOFF_SAG."""
+    plot, t = tran(run_file("sags.raw"))
+    figures = recovery(plot, t, None, SAG_BACK, t[-1], corner_temp(), peak_from=SAG_START)
+    for name, value in figures.items():
+        figure(name, value)
+    figure("settle_us", worst(figures, "settle"))
+    figure("peak_pct", worst(figures, "peak"))
+
+
+SUFFIXES = {"m": 1e-3, "u": 1e-6, "n": 1e-9}
+
+
+def parameter_seconds(name):
+    """A time parameter that signoff passes in the environment, such as 10u."""
+    value = os.environ.get(name)
+    if value is None:
+        raise RuntimeError(f"{name} is not set")
+    text = value.strip().lower()
+    scale = SUFFIXES.get(text[-1:], None)
+    number = float(text[:-1]) if scale else float(text)
+    return number * (scale or 1.0)
+
+
 # DATASHEET BENCHES
 
-RANGES = (("075", "low", WINDOW_075), ("045", "high", WINDOW_045))
 SUPPLY_RANGE = (1.08, 1.32)
 EN_FALLS = 100e-6
 POWERDOWN_WINDOW = 1e-3
@@ -276,7 +377,7 @@ def idd_vdd():
         figure(f"lowest_vdd_{label}_v", lowest)
 
 
-BENCHES = {function.__name__: function for function in (startup, line, tc, rsel, restart, skew, powerdown, idd_vdd)}
+BENCHES = {function.__name__: function for function in (startup, line, tc, rsel, restart, skew, ramp, ramps, sags, powerdown, idd_vdd)}
 
 
 def dispatch(module, benches, argv):
