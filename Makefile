@@ -57,7 +57,7 @@ SWEEPS := sweeps/velin_sweeps.toml
 CROSSINGS := sweeps/velin_crossings_all.toml
 JOBS ?= 3
 
-.PHONY: decompose step crossings mismatch datasheet ramps
+.PHONY: decompose step crossings mismatch datasheet ramps tc-mismatch vref-mismatch
 
 # PSRR at 1 kHz split by device group
 decompose:
@@ -78,6 +78,29 @@ RAMPS := sweeps/velin_ramps.toml
 ramps:
 	mkdir -p build/ramps
 	set -o pipefail; signoff run $(RAMPS) -j $(JOBS) --out build/ramps/run 2>&1 | tee build/ramps/ramps.log
+
+# Per-part TC (30 samples) at the three corners and the two crossings of
+# CI, and VREF (100 samples) at the two crossings, schematic. A sample that
+# fails is listed in the table with its reason.
+PARTS := sweeps/velin_parts.toml
+
+PART_CORNERS := tt slow_cold fast_hot ff_res_wcs ss_res_bcs_hot
+
+tc-mismatch: setup gds
+	mkdir -p build/parts
+	set -o pipefail; status=0; for corner in $(PART_CORNERS); do \
+		signoff sim $(PARTS) tc --corner $$corner --samples 30 -j $(JOBS) --out build/parts/tc_$$corner 2>&1 \
+			| tee build/parts/tc_$$corner.log || status=1; done; \
+	$(PYTHON) -m velin.samples $(foreach corner,$(PART_CORNERS),build/parts/tc_$(corner)/spec/tc) \
+		--figures tc_ppm tc_045_ppm --out build/parts/tc.md; exit $$status
+
+vref-mismatch: setup gds
+	mkdir -p build/parts
+	set -o pipefail; status=0; for corner in ff_res_wcs ss_res_bcs_hot; do \
+		signoff sim $(PARTS) vref --corner $$corner --samples 100 -j $(JOBS) --out build/parts/vref_$$corner 2>&1 \
+			| tee build/parts/vref_$$corner.log || status=1; done; \
+	$(PYTHON) -m velin.samples build/parts/vref_ff_res_wcs/spec/vref build/parts/vref_ss_res_bcs_hot/spec/vref \
+		--figures vref_075_v vref_045_v --out build/parts/vref.md; exit $$status
 
 # 300 mismatch samples of start-up at tt and of low-voltage operation at slow_cold
 mismatch:

@@ -13,6 +13,7 @@ XDUT vdd 0 vdd vdd a b 0 0 0 0 vref 0 velin_core
 * THERMAL VOLTAGE
 BVT vt 0 V=1.380649e-23*(temper+273.15)/1.602176634e-19
 
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 op

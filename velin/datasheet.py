@@ -169,7 +169,7 @@ def vref_temperature(main, crossings, table):
     for run, dashes in ((main, "-"), (crossings, "--")):
         for corner in run.corners:
             # A corner whose VREF leaves the post script's window is still drawn, and marked.
-            temps, curves = post.tc_curves(run.path("tc", corner, "tc.raw"), check_windows=False)
+            temps, curves = post.tc_curves(run.path("tc", corner, "tc.raw"), windows=(post.STARTED_075, post.STARTED_045))
             name = f"{corner} (failed)" if run.failure("tc", corner) else corner
             for axis, (label, key) in zip(axes, (("075", "tc_ppm"), ("045", "tc_045_ppm"))):
                 axis.plot(temps, curves[key], dashes, marker=".", color=COLOURS[corner], label=name)

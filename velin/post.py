@@ -119,10 +119,10 @@ def line():
     figure("lowv_dev_pct", abs(at_low - at_high) / at_high * 100)
 
 
-def tc_curves(path, check_windows=True):
+def tc_curves(path, windows=(WINDOW_075, WINDOW_045)):
     """Temperatures and the settled VREF of each range at each, from the tc
-    bench's raw file, keyed as its figures. Without check_windows, VREF may
-    lie outside its window; the core must still carry its current."""
+    bench's raw file, keyed as its figures. VREF must lie inside the windows
+    of the 0.75 V and the 0.45 V range at every temperature."""
     temps = []
     curves = {"tc_ppm": [], "tc_045_ppm": []}
     for plot in read_raw(path):
@@ -132,11 +132,10 @@ def tc_curves(path, check_windows=True):
         temp = float(words[1])
         temps.append(temp)
         t = plot.scale.real
-        for label, suffix, window in (("tc_ppm", "low", WINDOW_075), ("tc_045_ppm", "high", WINDOW_045)):
+        for label, suffix, window in zip(("tc_ppm", "tc_045_ppm"), ("low", "high"), windows):
             vref = plot.vector(f"v(vref_{suffix})").real
             r1_drop = r1_drop_of(plot, f"xdut_{suffix}.")
-            check_started(f"{label} at {temp:g} C", r1_drop[-1], vref[-1], temp,
-                          window if check_windows else (-np.inf, np.inf))
+            check_started(f"{label} at {temp:g} C", r1_drop[-1], vref[-1], temp, window)
             # Raises if VREF is still moving at the end of the record.
             measure.settle_time(t, vref, 1e-4)
             curves[label].append(mean_between(t, vref, t[-1] - 5e-6, t[-1]))
@@ -149,6 +148,28 @@ def tc():
     temps, curves = tc_curves(run_file("tc.raw"))
     for label, values in curves.items():
         figure(label, measure.box_tc_ppm(temps, values))
+
+
+# PER-PART RECORDS
+# A mismatch sample may leave the nominal VREF window, so these records
+# prove a started circuit by the wider bands of the AC benches.
+
+def tc_parts():
+    temps, curves = tc_curves(run_file("tc.raw"), windows=(STARTED_075, STARTED_045))
+    for label, values in curves.items():
+        figure(label, measure.box_tc_ppm(temps, values))
+        figure(label.replace("tc", "vref_min", 1).replace("_ppm", "_v"), min(values))
+        figure(label.replace("tc", "vref_max", 1).replace("_ppm", "_v"), max(values))
+
+
+def vref_parts():
+    plot, t = tran(run_file("vref.raw"))
+    temp = corner_temp()
+    for (label, vector, prefix, _), band in zip(range_copies(None), (STARTED_075, STARTED_045)):
+        vref = plot.vector(vector).real
+        check_started(label, r1_drop_of(plot, prefix)[-1], vref[-1], temp, band)
+        measure.settle_time(t, vref, 1e-4)
+        figure(f"vref_{label}_v", mean_between(t, vref, t[-1] - 5e-6, t[-1]))
 
 
 def rsel():
@@ -176,12 +197,14 @@ def restart():
     vref = plot.vector("v(vref)").real
     r1_drop = r1_drop_of(plot, "")
     temp = corner_temp()
-    events = (("restart_gp_us", 30e-6, 150e-6), ("restart_en_us", 180e-6, 300e-6),
-              ("restart_dip_us", 320e-6, 440e-6), ("restart_cas_us", 460e-6, 580e-6))
+    events = (("restart_gp", 30e-6, 150e-6), ("restart_en", 180e-6, 300e-6),
+              ("restart_dip", 320e-6, 440e-6), ("restart_cas", 460e-6, 580e-6))
     for label, start, stop in events:
         check_started(f"{label} end", value_at(t, r1_drop, stop), value_at(t, vref, stop), temp, WINDOW_075)
         keep = t <= stop + 1e-12
-        figure(label, measure.settle_time(t[keep], vref[keep], 0.01, t_start=start) * 1e6)
+        figure(f"{label}_us", measure.settle_time(t[keep], vref[keep], 0.01, t_start=start) * 1e6)
+        during = keep & (t >= start)
+        figure(f"{label}_peak_pct", measure.overshoot_pct(vref[during], value_at(t, vref, stop)))
 
 
 def skew():
@@ -189,16 +212,19 @@ def skew():
     temp = corner_temp()
     events = (("start-up", 0.0, 120e-6), ("GP release", 140e-6, 230e-6),
               ("EN restart", 250e-6, 340e-6), ("supply dip", 340e-6, 450e-6), ("CAS release", 470e-6, 570e-6))
-    for label, suffix in (("skew_a_us", "a"), ("skew_b_us", "b")):
+    for label, suffix in (("skew_a", "a"), ("skew_b", "b")):
         vref = plot.vector(f"v(vref_{suffix})").real
         r1_drop = r1_drop_of(plot, f"xdut_{suffix}.")
-        worst = 0.0
+        settle, peak = 0.0, 0.0
         for event, start, stop in events:
             check_started(f"{label} after the {event}", value_at(t, r1_drop, stop), value_at(t, vref, stop),
                           temp, WINDOW_075)
             keep = t <= stop + 1e-12
-            worst = max(worst, measure.settle_time(t[keep], vref[keep], 0.01, t_start=start))
-        figure(label, worst * 1e6)
+            settle = max(settle, measure.settle_time(t[keep], vref[keep], 0.01, t_start=start))
+            during = keep & (t >= start)
+            peak = max(peak, measure.overshoot_pct(vref[during], value_at(t, vref, stop)))
+        figure(f"{label}_us", settle * 1e6)
+        figure(f"{label}_peak_pct", peak)
 
 
 RANGES = (("075", "low", WINDOW_075), ("045", "high", WINDOW_045))
@@ -377,7 +403,8 @@ def idd_vdd():
         figure(f"lowest_vdd_{label}_v", lowest)
 
 
-BENCHES = {function.__name__: function for function in (startup, line, tc, rsel, restart, skew, ramp, ramps, sags, powerdown, idd_vdd)}
+BENCHES = {function.__name__: function for function in (startup, line, tc, rsel, restart, skew, ramp, ramps, sags,
+                                                          tc_parts, vref_parts, powerdown, idd_vdd)}
 
 
 def dispatch(module, benches, argv):
