@@ -1025,3 +1025,83 @@ Other findings of the datasheet runs
   commit dea49b5). At commit db5f4f9 the peak was 1.01 V. The injector
   pulls GP low while the core starts, and the output units then drive the
   string towards VDD.
+
+Second operating point after a slow ramp or sag
+-----------------------------------------------
+
+A supply ramp of 300 us or longer, or a slow sag, left the cell in a second
+state: GP at 5 mV, CAS at 0.79 V, VREF and DB at VDD minus about 10 mV, and
+the core diodes at 96 % of their PTAT current, so B sat 2 mV under A and the
+OTA held GP at its rail. We reproduced it on the schematic at commit bd9eb08
+with a 1 ms ramp at tt (VREF 1.1886 V, 12.9 uA from the supply).
+
+- Cause: with both of its inputs near VDD, the servo's 8/8 um input pair
+  had its sources at 0.816 V and its drains at 0.818 V, below the 2/8 um
+  diode load's V_SG of 0.38 V, so it sat in triode with no gain. CAS then
+  rested where the second stage balanced, and the cascodes held the core
+  below its PTAT point. A servo with gain would have seen DB 4 mV above
+  VREF and pulled CAS down. An NMOS that pulled CAS to VSS for 20 us in the
+  latched state brought the cell back to 0.7500 V, and it stayed there.
+- The same pair was close to triode in normal operation at ss with
+  low-sheet rppd, 1.08 V and 85 °C: 38 mV between drain and source, and
+  89 mV at slow_cold.
+- Fix: the pair is 2/32 um and the load and second-stage devices 8/2 um,
+  at the same areas, so the pair's V_GS exceeds the load's V_SG. In a DC
+  sweep of the servo alone (a scratch deck with 210 nA into IBIAS), 5 mV
+  between the inputs one way and the other moves CAS by more than 0.8 V up
+  to a common mode of VDD - 0.03 V at every corner and at the hot
+  low-supply crossing, and up to VDD itself at tt and fast_hot. With the
+  old sizes the swing had fallen to 0.07 V at a common mode of 1.1 V at tt.
+  In normal operation the pair keeps 0.26 V at that crossing (schematic,
+  commit 6e5ab6b).
+- The servo's own margin rose (82.4°, 87.6° and 79.5° at tt, slow_cold
+  and fast_hot, against 66.4°, 73.3° and 65.5°), and the amplifier loop and
+  the PSRR are within 0.5 dB and 2° of their former figures (``signoff
+  sim signoff/velin.toml stb`` and ``psrr`` on commit 6e5ab6b, extracted
+  core).
+
+``make ramps`` (``sweeps/velin_ramps.toml``, schematic) starts both ranges
+from ramps of 10 us to 10 ms and takes them through sags to 0.9, 0.8, 0.7
+and 0.6 V (500 us down, 200 us there, 500 us back), at the three corners,
+the two crossings of CI and the five crossings of ``make crossings``. On
+the circuit of commit 6e5ab6b every one of the 100 runs ended at its own
+VREF, the slowest within 45.8 us of the end of a ramp (ss, 1.08 V, 85 °C,
+10 us ramp, counted from the end of the ramp) and within 1.8 us of the
+return from a sag.
+
+PSRR at the hot low-supply crossing over mismatch
+-------------------------------------------------
+
+``signoff sim signoff/velin_crossings.toml psrr --corner ss_res_bcs_hot
+--samples 12`` on commit bd9eb08 gave 38.9 and 38.7 dB in two samples, and
+two more found no operating point. The servo pair above is the device that
+left its region. With 38 mV between its drain and source at the nominal
+point, a few millivolts of mismatch put it in triode, and the servo's gain
+and with it the cascodes' hold on the core units' V_SD were lost.
+
+After the servo change the same 12 samples (commit 6e5ab6b) read 45.2 to
+48.1 dB where they printed a figure, and each reached its operating point.
+Five samples still stopped, because their VREF at the operating point lay
+at 0.8425 to 0.8491 V, above the 0.84 V window that the post script took as
+its proof of a started circuit. Mismatch moves VREF by 1.1 % per sigma, and
+the nominal VREF at that crossing is 0.834 V.
+
+- Fix: the psrr and stb benches judge a started circuit by the R1 drop and
+  by VREF within 20 % of the range's value (0.6 to 0.9 V and 0.36 to
+  0.54 V). Every other state of the cell lies far outside that band (VREF
+  within a few millivolts of VDD when GP is railed, near VSS with the core
+  off). The VREF window stays a row of its own on the startup and rsel
+  benches, at the nominal corners, and the per-part VREF is recorded by
+  ``make vref-mismatch``.
+- crossing_psrr now runs over 10 samples at both crossings. On commit
+  6b20b8e: 48.41 to 49.12 dB at ff with high-sheet rppd, and 44.57 to
+  48.08 dB at ss with low-sheet rppd and 85 °C, every sample at its
+  operating point (``signoff sim signoff/velin_crossings.toml psrr --corner
+  NAME --samples 10``).
+
+The settle before the hinted Newton point of the AC benches was cut from
+800 to 500 us. At 300 us tt and slow_cold gave their former figures, but
+the servo's compensation node at fast_hot and at ff with high-sheet rppd
+lay 109 to 123 mV from rest, and Newton refused the hints. At 500 us
+fast_hot and both crossings gave the figures of the 800 us settle within
+0.001 dB and 0.001°.

@@ -147,3 +147,62 @@ that the plan gave for finding 9.
      - restart_cas (CAS held at VDD, then released at full supply),
        restart_en, startup_skew_a and startup_skew_b, and the powerdown run
        of ``make datasheet``
+
+A review of the landed design (commit bd9eb08, extracted core) found six
+more faults that the specification's cases do not reach.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17. A supply ramp of 300 us or longer, or a sag to 0.85 V and back
+       over 500 us each, left GP at VSS, CAS at 0.79 V and VREF at VDD
+       minus 11 mV, with the core just under its PTAT point. A second
+       operating point.
+     - Critical
+     - The servo's input pair went into triode with both inputs near VDD,
+       so it lost its gain and left CAS high. The pair is now 2/32 um on
+       8/2 um loads and keeps its gain up to VDD (design notes, "Second
+       operating point after a slow ramp or sag").
+     - startup_ramp_slow and sag_recovery at every corner and at both
+       crossings of ``signoff/velin_crossings.toml``, ``make ramps``
+   * - 18. At ss, low-sheet rppd, 1.08 V, 85 °C, mismatch took the PSRR to
+       38.7 dB and VREF over 0.84 V, and two samples found no operating
+       point.
+     - Serious
+     - The same servo pair, 38 mV from triode at that crossing, now has
+       0.26 V. The AC benches prove a started circuit by a band of 20 %
+       about the range's value, because the VREF window is the startup
+       bench's nominal row.
+     - crossing_psrr over 10 samples at both crossings,
+       ``make vref-mismatch``
+   * - 19. TC per part under mismatch reached 106 to 153 ppm/°C at fast_hot
+       and at ff with high-sheet rppd and 1.08 V.
+     - Serious
+     - Recorded per part at every corner and at both crossings. A trim of
+       the PTAT share is the planned cure.
+     - ``make tc-mismatch``, the datasheet's TC table
+   * - 20. VREF overshot to 1.13 V (51 %) about 20 us into the start-up at
+       tt, and to 0.889 V at fast_hot.
+     - Serious
+     - See the design notes, "Start-up overshoot".
+     - startup_overshoot at every corner and crossing, and the peaks that
+       the restart and skew benches print
+   * - 21. Output noise of 144 to 165 uV rms over 0.5 to 150 Hz, 98 %
+       flicker.
+     - Moderate
+     - Not mended yet. Larger devices where the noise comes from are
+       planned, held by a row.
+     - the noise run of ``make datasheet``
+   * - 22. The extracted core runs its bipolars with self-heating, and with
+       ngspice's default method some mismatch draws stopped with a NaN at
+       -20 and -5 °C.
+     - Moderate
+     - Every deck runs with gear and reltol 1e-4, the core bench included.
+       The extraction keeps the kit's self-heating, the schematic has
+       ``selft=0``.
+     - every bench on the extracted core
