@@ -92,7 +92,7 @@ tc-mismatch: setup gds
 		signoff sim $(PARTS) tc --corner $$corner --samples 30 -j $(JOBS) --out build/parts/tc_$$corner 2>&1 \
 			| tee build/parts/tc_$$corner.log || status=1; done; \
 	$(PYTHON) -m velin.samples $(foreach corner,$(PART_CORNERS),build/parts/tc_$(corner)/spec/tc) \
-		--figures tc_ppm tc_045_ppm --out build/parts/tc.md; exit $$status
+		--figures tc_ppm tc_045_ppm --above 100 --out build/parts/tc.md; exit $$status
 
 vref-mismatch: setup gds
 	mkdir -p build/parts

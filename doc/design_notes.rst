@@ -1105,3 +1105,93 @@ the servo's compensation node at fast_hot and at ff with high-sheet rppd
 lay 109 to 123 mV from rest, and Newton refused the hints. At 500 us
 fast_hot and both crossings gave the figures of the 800 us settle within
 0.001 dB and 0.001°.
+
+Start-up overshoot
+------------------
+
+The ramp bench prints the peak of VREF over its final value after a 10 us
+and after a 1 ms supply ramp, in both ranges, and the startup_overshoot
+row holds the worse of the four to 10 %. It misses at every corner and
+crossing. On the cells of commit 6e5ab6b (extracted core at the corners,
+schematic at the crossings, ``signoff sim CONFIG ramp``):
+
+.. list-table:: Peak over the final value, 0.75 V / 0.45 V range
+   :header-rows: 1
+
+   * - Corner
+     - 10 us ramp
+     - 1 ms ramp
+   * - tt
+     - 55.8 / 155.9 %
+     - 8.9 / 36.2 %
+   * - slow_cold
+     - 33.8 / 119.1 %
+     - 12.0 / 57.0 %
+   * - fast_hot
+     - 79.3 / 189.4 %
+     - 11.5 / 30.0 %
+   * - ff_res_wcs
+     - 56.2 / 153.8 %
+     - 0.5 / 0.6 %
+   * - ss_res_bcs_hot
+     - 23.8 / 100.0 %
+     - 19.8 / 0.4 %
+
+Two mechanisms make these peaks.
+
+- After a fast ramp, KICK rises slowly through the weak pull-up into its
+  2.7 pF, so the injector only pulls GP some 10 us after the ramp. It
+  then takes GP to 0.63 V at tt (0.76 V settled), every GP unit carries
+  several times its current, the supply current reaches about 30 uA and
+  VREF runs to 1.165 V. The comparator can only let KICK fall once ISNK
+  carries current, and ISNK stays near 7 mV until about 20 us, because it
+  drives about 1000 um² of gate. The undershoot to 0.41 V that follows
+  comes from the CTAT share arriving last: until ISNK settles the units
+  carry mostly I_P.
+- During a slow ramp, while VDD is about 0.7 to 0.9 V, the cascoded core
+  units run out of headroom and the OTA drives GP to its low rail. The
+  output units have no cascode and pull VREF up towards VDD. In the 0.45 V
+  range VREF follows VDD until the core takes over near 0.72 V at tt, and
+  peaks there. This is the mirror's and the OTA's behaviour below the
+  supply range, and no change to the start-up alone reaches it.
+
+We tried nine start-up circuits on working copies of commit 6e5ab6b (a
+helper's runs of the ramp stimulus on the extracted core, 10 us ramp at tt
+unless stated):
+
+1. A GC injector (0.5/2 um, pulling GC from KICK) beside the GP injector:
+   +53.3 %, the GP injector still dominated.
+2. The GC injector alone: +9.1 %. The injected GC current raises I_C, so
+   every unit carries more for as long as KICK is high.
+3. The GP injector cut to 0.5/2 um with the GC injector: +23.5 %.
+4. A GC injector of 0.5/4 um alone: the best on the ramp (+2.1 / +19.4 %
+   at tt, +14.5 / +27.6 % at slow_cold, 0 / +9.0 % at fast_hot), but after
+   CAS was released from VDD in the restart and skew benches at tt, KICK
+   rose to 0.64 V, ISNK to 0.95 V and the sinks outran the units, so A and
+   B stayed at VSS.
+5. The comparator's limiter cut to 2/16 um to unload ISNK, on 2 and 4:
+   +42 % and +35 %, and VREF moved by +0.15 %, the injector left partly on.
+6. A smaller KICK capacitor (26, 10 and 36 um square) on 4: +42, +72 and
+   +24 % in the 0.45 V range. A faster KICK lets the injection run ahead
+   of the core.
+7. KICK as a diode with mirrored injectors on GP and GC: +54 to +56 %. KICK
+   fell quickly, but the servo then held CAS high and the OTA held GP low,
+   with VREF at 1.14 V for about 15 us.
+8. KICK as a diode with GC mirrors only: +36 to +39 %, from the OTA's slow
+   reversal (about 0.02 to 0.03 V/us, 0.24 uA of tail current into its
+   70 x 70 um Miller capacitor).
+9. The GC injector of 4 with a 0.3/16 um diode that bounds KICK: +7.9 /
+   +20.7 % at tt, +26.9 / +56.6 % at slow_cold, 0 / +4.6 % at fast_hot,
+   +6.6 / +17.9 % at ff_res_wcs and +17.1 / +43.8 % at ss_res_bcs_hot, with
+   the restart and skew rows met. The 0.45 V TC at fast_hot rose to
+   99.27 ppm/°C (46.6 before), which points at an injector left slightly
+   on at 85 °C, and the slow ramps kept their peaks (+9.1 / +37.8 % at tt,
+   +8.7 / +49.1 % at slow_cold).
+
+None of them meets the row, and the best one harms the TC, so the landed
+start-up stays. The row stands in the pending list with the figures
+above. What is left untried is a limit on the output current while the
+loop is out of regulation, which both mechanisms share: for example a
+switch that holds VREF low while the OTA's second stage is off, or a GP
+slew limit while KICK is high. Either changes the architecture and needs
+its own review.

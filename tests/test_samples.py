@@ -59,3 +59,10 @@ def test_missing_or_empty_folder_fails(tmp_path, capsys):
     assert samples.main(["samples", str(tmp_path / "empty"), "--figures", "tc_ppm"]) == 1
     (tmp_path / "nolog" / "tt").mkdir(parents=True)
     assert samples.main(["samples", str(tmp_path / "nolog"), "--figures", "tc_ppm"]) == 1
+
+
+def test_count_above_a_limit(bench, capsys):
+    assert samples.main(["samples", str(bench), "--figures", "tc_ppm", "--above", "35"]) == 0
+    text = capsys.readouterr().out
+    assert "| Over 35 |" in text
+    assert "| tt | tc_ppm | 35 | 3 | 40 | 20 | 90 | 2 | 4 |" in text

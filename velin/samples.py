@@ -59,9 +59,9 @@ def collect(bench_folder):
     return corners
 
 
-def summary(corners, names):
+def summary(corners, names, above=None):
     """Rows of corner, figure, nominal, samples with the figure, median,
-    least, greatest and the failed samples."""
+    least, greatest, samples over above (if given) and the failed samples."""
     rows = []
     for corner, entry in corners.items():
         for name in names:
@@ -73,21 +73,26 @@ def summary(corners, names):
                 "median": float(np.median(values)) if values.size else None,
                 "least": float(values.min()) if values.size else None,
                 "greatest": float(values.max()) if values.size else None,
+                "above": None if above is None else int(np.count_nonzero(values > above)),
                 "failed": sorted(set(entry["failed"]) | set(missing)),
             })
     return rows
 
 
-def table(rows):
+def table(rows, above=None):
     def show(value):
         return "" if value is None else f"{value:.4g}"
 
-    lines = ["| Corner | Figure | Nominal | Samples | Median | Least | Greatest | Failed samples |",
-             "|---|---|---|---|---|---|---|---|"]
+    extra = [] if above is None else [f"Over {above:g}"]
+    header = ["Corner", "Figure", "Nominal", "Samples", "Median", "Least", "Greatest", *extra, "Failed samples"]
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     for row in rows:
-        lines.append(f"| {row['corner']} | {row['figure']} | {show(row['nominal'])} | {row['count']} | "
-                     f"{show(row['median'])} | {show(row['least'])} | {show(row['greatest'])} | "
-                     f"{', '.join(str(n) for n in row['failed'])} |")
+        cells = [row["corner"], row["figure"], show(row["nominal"]), str(row["count"]), show(row["median"]),
+                 show(row["least"]), show(row["greatest"])]
+        if above is not None:
+            cells.append(str(row["above"]))
+        cells.append(", ".join(str(n) for n in row["failed"]))
+        lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
 
 
@@ -96,6 +101,7 @@ def main(argv):
                                      description="Median, least and greatest of figures over mismatch samples")
     parser.add_argument("folders", nargs="+", help="a bench's folder of a signoff sim run (spec/BENCH)")
     parser.add_argument("--figures", nargs="+", required=True)
+    parser.add_argument("--above", type=float, help="count the samples over this value")
     parser.add_argument("--out", help="Markdown table to write")
     args = parser.parse_args(argv[1:])
     try:
@@ -103,13 +109,13 @@ def main(argv):
         failures = []
         for folder in args.folders:
             corners = collect(folder)
-            rows += summary(corners, args.figures)
+            rows += summary(corners, args.figures, args.above)
             failures += [(corner, sample, reason) for corner, entry in corners.items()
                          for sample, reason in sorted(entry["failed"].items())]
     except (RecordError, OSError) as error:
         print(f"samples: {error}", file=sys.stderr)
         return 1
-    text = table(rows)
+    text = table(rows, args.above)
     if failures:
         text += "\nSamples that printed no figure:\n\n"
         text += "".join(f"- {corner} sample {sample}: {reason}\n" for corner, sample, reason in failures)
