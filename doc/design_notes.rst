@@ -648,6 +648,12 @@ slew without touching the bias, but it needs its own review of the
 start-up. The row is a stretch row that gates nothing, and it stands in
 the pending list with its figures.
 
+The servo's new input pair and load (see the note on the second operating
+point) made the step back slower at tt and slow_cold: 21.8, 24.4 and
+20.4 us at tt, slow_cold and fast_hot, and 11.9, 8.8 and 11.7 us for the
+step down (``signoff sim signoff/velin.toml rsel`` on commit 6b20b8e,
+extracted core). We have not traced which of the two slews grew.
+
 Behavioural model
 -----------------
 
