@@ -44,4 +44,15 @@ XINJ GP KICK VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
 * I_C flows and CAS high would cut the core units off.
 XKC CAS KICK VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
 
+* RAILED GP
+* An eighth of a GP unit against a sink copy of I_C. Its drain only rises
+* once GP would give every unit about four times its current, which the
+* loop never asks for. There CAS is pulled to VSS, because with GP railed
+* and the units in triode the servo copies a railed VREF onto DB, and a few
+* millivolts of its offset then hold the core below its PTAT point.
+XRG RG GP VDD VDD sg13_lv_pmos w=2u l=8u ng=1
+XRS RG ISNK VSS VSS sg13_lv_nmos w=2u l=64u ng=1
+XRD RG ENB VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+XRC CAS RG VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
+
 .ends startup
