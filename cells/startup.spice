@@ -46,13 +46,17 @@ XKC CAS KICK VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
 
 * RAILED GP
 * An eighth of a GP unit against a sink copy of I_C. Its drain only rises
-* once GP would give every unit about four times its current, which the
-* loop never asks for. There CAS is pulled to VSS, because with GP railed
-* and the units in triode the servo copies a railed VREF onto DB, and a few
-* millivolts of its offset then hold the core below its PTAT point.
+* once GP would give every unit 2.4 times its current at fast_hot and 4.3
+* times at slow_cold, which the loop never asks for. There CAS is pulled to
+* VSS, because with GP railed and the units in triode the servo copies a
+* railed VREF onto DB, and a few millivolts of its offset then hold the
+* core below its PTAT point.
 XRG RG GP VDD VDD sg13_lv_pmos w=2u l=8u ng=1
 XRS RG ISNK VSS VSS sg13_lv_nmos w=2u l=64u ng=1
 XRD RG ENB VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
-XRC CAS RG VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
+* Weak, to pull CAS down without switching it hard. At 1/0.5 um the
+* restart and skew benches stopped with a timestep too small in an
+* extracted npn13G2 while CAS was held at VDD.
+XRC CAS RG VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
 
 .ends startup

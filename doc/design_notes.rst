@@ -1066,14 +1066,47 @@ with a 1 ms ramp at tt (VREF 1.1886 V, 12.9 uA from the supply).
   sim signoff/velin.toml stb`` and ``psrr`` on commit 6e5ab6b, extracted
   core).
 
+The servo change alone did not remove the state. A review of it with
+mismatch seeds (schematic unless stated) found it again in seed 1 at tt
+after a 10 ms ramp, at slow_cold after 1 ms and 10 ms ramps, and at ss
+with low-sheet rppd, 1.08 V and 85 °C after ramps of 500 us to 2 ms and
+after slow sags, and in one of six extracted seeds there after a 1 ms ramp.
+At that crossing a nominal sag to 0.8 V with a 10 us return took 104 to
+132 us to recover.
+
+- Cause: in the latched state the servo is now in regulation (OUT1 0.28 V
+  under VDD, its tail 0.34 V under the inputs). With GP railed every GP
+  unit is in triode, and the servo copies the railed VREF onto DB. DB and
+  VREF then differ only by the servo's offset, and a few millivolts of it
+  (-2.1 to +2.5 mV over 12 seeds at that crossing) decide whether the B
+  unit carries more or less than the PTAT point. Seed 1 at tt had DB 4.3 mV
+  above VREF and stayed below it.
+- Fix: the start-up block watches GP. An eighth of a GP unit (XRG, 2/8 um)
+  works against a sink copy of I_C (XRS, 2/64 um), so their drain RG only
+  rises once GP would give every unit 2.4 times its current at fast_hot
+  and 4.3 times at slow_cold (copies of the two devices biased from the
+  running cell, 12 seeds). The loop never asks for that in operation, and
+  in the railed state GP is within 0.1 V of VSS. RG then pulls CAS to VSS (XRC), the cascodes open,
+  the core units carry their full triode current, B rises above A and the
+  OTA leaves its rail. With EN low, XRD holds RG at VSS. A railed GP with
+  the core below its PTAT point is then no longer a solution of the
+  circuit, whatever the servo's offset.
+- The failing cases of the review pass with it (commit 015e966, schematic,
+  the review's decks): seed 1 at tt after a 10 ms ramp, all twelve seeds
+  at ss with low-sheet rppd, 1.08 V and 85 °C after ramps of 500 us, 700
+  us, 1 ms and 2 ms, six seeds at slow_cold after 1 ms and 10 ms ramps,
+  every one within 1 % at the end of the ramp, and the nominal sag with a
+  10 us return at that crossing now settles in 26 us.
+
 ``make ramps`` (``sweeps/velin_ramps.toml``, schematic) starts both ranges
 from ramps of 10 us to 10 ms and takes them through sags to 0.9, 0.8, 0.7
 and 0.6 V (500 us down, 200 us there, 500 us back), at the three corners,
 the two crossings of CI and the five crossings of ``make crossings``. On
-the circuit of commit 6e5ab6b every one of the 100 runs ended at its own
-VREF, the slowest within 45.8 us of the end of a ramp (ss, 1.08 V, 85 °C,
-10 us ramp, counted from the end of the ramp) and within 1.8 us of the
-return from a sag.
+the circuit of commit 6e5ab6b, before the start-up change, every one of
+the 100 nominal runs ended at its own VREF, the slowest within 45.8 us of
+the end of a ramp (ss, 1.08 V, 85 °C, 10 us ramp) and within 1.8 us of the
+return from a sag. The nominal runs could not show the offset-decided
+state above, which only mismatch seeds reached.
 
 PSRR at the hot low-supply crossing over mismatch
 -------------------------------------------------

@@ -166,8 +166,10 @@ more faults that the specification's cases do not reach.
      - Critical
      - The servo's input pair went into triode with both inputs near VDD,
        so it lost its gain and left CAS high. The pair is now 2/32 um on
-       8/2 um loads and keeps its gain up to VDD (design notes, "Second
-       operating point after a slow ramp or sag").
+       8/2 um loads and keeps its gain up to VDD. That left the state to
+       the servo's offset, so the start-up block also pulls CAS to VSS
+       while GP is railed (design notes, "Second operating point after a
+       slow ramp or sag"). Each fix had its own review, below.
      - startup_ramp_slow and sag_recovery at every corner and at both
        crossings of ``signoff/velin_crossings.toml``, ``make ramps``
    * - 18. At ss, low-sheet rppd, 1.08 V, 85 °C, mismatch took the PSRR to
@@ -206,3 +208,99 @@ more faults that the specification's cases do not reach.
        The extraction keeps the kit's self-heating, the schematic has
        ``selft=0``.
      - every bench on the extracted core
+
+The fix of finding 17 changed the architecture, so one reviewer who had no
+part in it tried to break it. The first review took the servo change alone
+(commit 6e5ab6b) through ramps of 10 us to 10 ms, sags to 0.6 to 1.0 V and
+to VDD - 0.1 V with slopes of 10 us to 1 ms, EN before, with and after the
+supply and with slow edges, both ranges, both crossings and up to 12
+mismatch seeds, mostly on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Seed 1 latched at VDD - 11 mV after a 10 ms ramp at tt, after 1 ms
+       and 10 ms ramps at slow_cold, and after ramps of 500 us to 2 ms and
+       slow sags at ss, low-sheet rppd, 1.08 V, 85 °C. One of six extracted
+       seeds there latched after a 1 ms ramp. The servo, now in regulation,
+       copied the railed VREF onto DB, and its offset held the core below
+       the PTAT point.
+     - Critical
+     - The start-up block pulls CAS to VSS while GP is railed (XRG, XRS,
+       XRC, XRD).
+     - startup_ramp_slow and sag_recovery, ``make ramps``, and the
+       review's cases rerun on commit 015e966
+   * - Seeds 3 and 9 at the same crossing took 148 to 228 us to settle
+       after 700 us to 2 ms ramps.
+     - Serious
+     - As above: every seed now ends within 1 % at the end of the ramp.
+     - the review's cases rerun on commit 015e966
+   * - A nominal sag to 0.8 V with a 10 us return at the same crossing took
+       104 to 132 us, while GP climbed from 30 mV over about 100 us.
+     - Serious
+     - As above: 26 us.
+     - the review's cases rerun on commit 015e966
+   * - The RSEL step back to the 0.75 V range slowed from 20.2 / 21.0 /
+       20.6 us to 21.8 / 24.4 / 20.4 us at tt, slow_cold and fast_hot.
+     - Minor
+     - None. A stretch row, in the pending list.
+     - rsel_settle_stretch
+
+These cases held on commit 6e5ab6b: ramps of 10 us to 10 ms at all five
+corners and crossings in both ranges, nominal (worst 41.4 us after the
+10 us ramp), and the same on the extracted core at tt, slow_cold and the
+hot crossing; 108 sags at tt and slow_cold (worst 23.0 us); 51 of 54 sags at
+the hot crossing; 50 EN cases at tt and the hot crossing (worst 42.3 us,
+the start-up after a late EN); twelve seeds at tt after a 1 ms ramp; the
+servo's margin (82.4, 87.6 and 79.5° against 66.4, 73.3 and 65.5°); and
+the PSRR at the hot crossing over six seeds (44.9 to 48.0 dB, where the
+landed design read 38.7 dB).
+
+A second reviewer, who had no part in either change, took the start-up
+change (commit 015e966, with XRC at 1/0.5 um) through ramps of 100 us to
+3 ms with six seeds at tt, slow_cold and the hot crossing, sags with seeds,
+the RSEL toggle at all five corners and crossings with RG saved, the loop
+margins and the PSRR at slow_cold. No case left VREF away from its value,
+and RG never rose in steady operation (66 mV at most).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With EN low at fast_hot the supply current rose from 124 to
+       137.9 nA. XRC leaked 13.1 nA with CAS pulled to VDD.
+     - Minor
+     - XRC is now 0.5/4 um, which the restart and skew benches needed as
+       well (see below).
+     - the powerdown run of ``make datasheet``
+   * - The detector trips at 2.4 times the unit current at fast_hot, not
+       four times as its comment said (4.3 at slow_cold), and at 66 mV on
+       RG XRC took 34 nA from CAS at fast_hot.
+     - Minor
+     - The comment gives the measured figures. At 0.5/4 um XRC has a
+       sixteenth of the former W/L.
+     - none, a comment
+
+After that review the CI run of commit 015e966 stopped in the restart and
+skew benches at tt and fast_hot, with a timestep too small in an extracted
+npn13G2 while CAS was held at VDD. XRC at 0.5/4 um pulls CAS down more
+gently, and with it the restart and skew benches pass at all three corners
+and the first review's failing cases pass again (seed 1 at tt after a
+10 ms ramp, twelve seeds at the hot crossing after ramps of 500 us to
+2 ms).
+
+Cases of the second review that did not run: the EN sequences, the TC at
+fast_hot, the extracted rsel, startup and restart benches, seeds at
+fast_hot and ff_res_wcs, and 10 us and 10 ms ramps with seeds. One of six
+extracted seeds at the hot crossing stopped at 531 us of a 1 ms ramp with
+a NaN in an npn13G2's thermal node (finding 22), so that case is
+undecided.

@@ -3,8 +3,9 @@
 velin-ref is a current-mode bandgap reference on IHP SG13G2 for the biopotential ADC of a wearable ECG patch. A bipolar core of npn13G2 devices makes a PTAT current, an NMOS held near its threshold makes a CTAT current, and a PMOS mirror sums both into an rppd string. VREF is taken at the top of the string, so no output is referred to Vbe and the cell runs from 1.08 V. RSEL selects 0.75 V or 0.45 V. Every figure is untrimmed.
 
 ```
- EN ──► startup ── pulls GP low and holds CAS low until the sense unit carries I_P;
-                   EN low holds GP, GC and CAS at VDD and Y at VSS
+ EN ──► startup ── pulls GP low and holds CAS low until the sense unit carries I_P,
+                   and pulls CAS low while GP is railed; EN low holds GP, GC and
+                   CAS at VDD and Y at VSS
 
  ptat_core (Q1 16 x 1, Q2 128 x 1, R1) ── A, B ──► ota ── GP ──► mirror, GP units (each I_P + I_C)
  mirror, GP units ── cascodes on CAS ──► A, B (core), Y (ctat bias), SNS (startup)
@@ -14,7 +15,7 @@ velin-ref is a current-mode bandgap reference on IHP SG13G2 for the biopotential
  VREF ──► string (R_s, tap, RSEL switch) and the load, 10 pF ∥ 1 MΩ
 ```
 
-The CTAT current enters the core through two NMOS sinks, so every unit on GP carries I_P + I_C and the OTA corrects the whole output current. The core, I1 and sense units have a PMOS cascode whose gate CAS is set by a servo so that their lower devices work at the V_SD of the output units, which carry VREF. The GP correction then holds for the output as well, and the supply rejection follows. The OTA and the servo are biased from GC. The start-up comparator subtracts a copy of the sink current from its sense unit, so it only releases GP and CAS once the core diodes conduct.
+The CTAT current enters the core through two NMOS sinks, so every unit on GP carries I_P + I_C and the OTA corrects the whole output current. The core, I1 and sense units have a PMOS cascode whose gate CAS is set by a servo so that their lower devices work at the V_SD of the output units, which carry VREF. The GP correction then holds for the output as well, and the supply rejection follows. The OTA and the servo are biased from GC. The start-up comparator subtracts a copy of the sink current from its sense unit, so it only releases GP and CAS once the core diodes conduct. The start-up block also watches GP through an eighth of a GP unit. Where GP would give the units 2.4 to 4.3 times their current, which only a railed OTA asks for, it pulls CAS to VSS. Without it a slow supply ramp or sag could leave GP railed, VREF at VDD and the servo holding the core just below its PTAT point, a second operating point.
 
 velin_core (ota, ptat_core, ctat and string) is drawn from the kit's PCells by `layout/velin_core.py`: the 144 npn13G2 devices in a common-centroid array with a ring of dummies, the OTA pair and load in common centroid, the CTAT devices and sinks matched, and R1, R2 and the string interdigitated from one rppd unit.
 
@@ -102,7 +103,7 @@ make sim      # installs the Python packages, draws the core, runs the start-up 
 make check    # the same set-up, then the tests, the rule script, the model's build and signoff run on every configuration
 ```
 
-`make check` is the test command that CI (`.ci/run`) calls. Longer runs are make targets outside CI whose results are kept in the design notes: `make crossings` (the specification's rows at five crossings of the ranges), `make mismatch` (300 mismatch samples), `make decompose` (PSRR split by device group), `make step` (the amplifier loop's step response against its AC margin) and `make datasheet` (the runs and plots of the datasheet, about 55 min).
+`make check` is the test command that CI (`.ci/run`) calls. Longer runs are make targets outside CI whose results are kept in the design notes: `make crossings` (the specification's rows at five crossings of the ranges), `make ramps` (supply ramps of 10 us to 10 ms and sags to 0.9 to 0.6 V at ten corners and crossings), `make tc-mismatch` (the TC of 30 parts at each corner and CI crossing), `make vref-mismatch` (VREF of 100 parts at each CI crossing), `make mismatch` (300 mismatch samples), `make decompose` (PSRR split by device group), `make step` (the amplifier loop's step response against its AC margin) and `make datasheet` (the runs and plots of the datasheet, about 55 min).
 
 ## Layout of the project
 
@@ -110,7 +111,7 @@ make check    # the same set-up, then the tests, the rule script, the model's bu
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per block, velin_core and velin_ref |
 | layout/ | the KLayout script that draws velin_core, and our own check of two kit rules (LU.b and wide-line spacing) |
-| benches/ | ngspice testbenches: startup, line, tc, psrr, stb, model, rsel, restart, skew, core for the drawn core alone, and powerdown and idd_vdd for the datasheet |
+| benches/ | ngspice testbenches: startup, line, tc, psrr, stb, model, rsel, restart, skew, ramp (slow ramp, sag and fast ramp), core for the drawn core alone, powerdown and idd_vdd for the datasheet, and ramps, sags and vref for the sweeps |
 | model/ | Verilog-A model of velin_ref, compiled by `make osdi` |
 | velin/ | raw-file reading, measurements, the post scripts of the benches, the hinted AC runs of psrr and stb, the model bench, and the datasheet's noise runs and plots |
 | sweeps/ | configurations of the runs outside CI |
