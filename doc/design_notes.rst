@@ -1097,6 +1097,16 @@ At that crossing a nominal sag to 0.8 V with a 10 us return took 104 to
   us, 1 ms and 2 ms, six seeds at slow_cold after 1 ms and 10 ms ramps,
   every one within 1 % at the end of the ramp, and the nominal sag with a
   10 us return at that crossing now settles in 26 us.
+- The CI run of that commit then stopped in the restart and skew benches
+  at tt and fast_hot with a timestep too small in an extracted npn13G2,
+  while the bench held CAS at VDD and XRC (then 1/0.5 um) pulled against
+  it. XRC is now 0.5/4 um. With it the restart and skew benches pass at the
+  three corners, and the review's cases pass again on commit 40cb116: the
+  ramps above with the same seeds, six extracted seeds at the hot crossing
+  after a 1 ms ramp (one of them had latched before), and sags there to
+  0.6 and 0.8 V with 1 ms down and 1 ms or 10 us back, six seeds each,
+  the slowest settling in 34.4 us. The same sags at tt, where seed 1 had
+  latched, settle in 21.9 us at most.
 
 ``make ramps`` (``sweeps/velin_ramps.toml``, schematic) starts both ranges
 from ramps of 10 us to 10 ms and takes them through sags to 0.9, 0.8, 0.7
@@ -1175,6 +1185,32 @@ schematic at the crossings, ``signoff sim CONFIG ramp``):
    * - ss_res_bcs_hot
      - 23.8 / 100.0 %
      - 19.8 / 0.4 %
+
+With the start-up's watch on a railed GP (see the note on the second
+operating point) the CI run of commit 40cb116 reads lower peaks, but
+still far over the row:
+
+.. list-table:: Peak over the final value, 0.75 V / 0.45 V range, commit 40cb116
+   :header-rows: 1
+
+   * - Corner
+     - 10 us ramp
+     - 1 ms ramp
+   * - tt
+     - 50.5 / 113.0 %
+     - 7.7 / 33.0 %
+   * - slow_cold
+     - 31.8 / 111.6 %
+     - 7.1 / 43.2 %
+   * - fast_hot
+     - 30.3 / 50.6 %
+     - 4.6 / 30.1 %
+   * - ff_res_wcs
+     - 48.2 / 88.7 %
+     - 0.5 / 0.6 %
+   * - ss_res_bcs_hot
+     - 0.0 / 14.6 %
+     - 5.3 / 0.4 %
 
 Two mechanisms make these peaks.
 

@@ -298,8 +298,19 @@ and the first review's failing cases pass again (seed 1 at tt after a
 10 ms ramp, twelve seeds at the hot crossing after ramps of 500 us to
 2 ms).
 
-Cases of the second review that did not run: the EN sequences, the TC at
-fast_hot, the extracted rsel, startup and restart benches, seeds at
+We then ran the first review's EN cases on commit 40cb116 at tt and at the
+hot crossing (schematic): EN before, with and after the supply and with
+100 us edges, both ranges. Every case started within 44.5 us, except two at
+tt with EN rising 4 ms after a 1 ms or a 3 ms ramp, which stopped with a
+timestep too small in Q1_1 at the EN edge. The review's EN comes from a
+behavioural source, which gives ngspice no breakpoint at its edge. With EN
+from a PWL source the same four cases start, and on commit 6e5ab6b the
+behavioural source had passed them, so the two runs are recorded as
+undecided.
+
+Cases that the second review did not run: the TC at fast_hot and the
+extracted rsel, startup and restart benches, which the CI run of commit
+40cb116 covers (40.7 ppm/°C at fast_hot, every restart row met), seeds at
 fast_hot and ff_res_wcs, and 10 us and 10 ms ramps with seeds. One of six
 extracted seeds at the hot crossing stopped at 531 us of a 1 ms ramp with
 a NaN in an npn13G2's thermal node (finding 22), so that case is

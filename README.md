@@ -25,51 +25,58 @@ Besides the transistor netlists, velin-ref has a Verilog-A model in `model/velin
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit dea49b5, with an empty HOME (19 min 21 s on eight cores shared with other runs). In every run velin_core is its layout extracted by Magic with wire capacitance, and the mirror, servo and start-up are schematics. signoff's table labels every row "on the schematic", although the velin_core in each run's netlist (its cells.spice) is the extraction. The specification's rows on the extracted core (TC, PSRR, phase margin and the TC stretch) are judged on it. The model row compares the Verilog-A model with that same circuit.
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit 40cb116, with an empty HOME (21 min 2 s on eight cores shared with other runs). In every run velin_core is its layout extracted by Magic with wire capacitance, and the mirror, servo and start-up are schematics. signoff's table labels every row "on the schematic", although the velin_core in each run's netlist (its cells.spice) is the extraction. The specification's rows on the extracted core (TC, PSRR, phase margin and the TC stretch) are judged on it. The model row compares the Verilog-A model with that same circuit.
 
 | Row | Specification | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| VREF, 0.75 V range | 0.7425 to 0.7575 V at tt, 0.66 to 0.84 V | 0.75050 V | 0.79120 V | 0.70594 V | met |
-| VREF, 0.45 V range | 0.4455 to 0.4545 V at tt, 0.396 to 0.504 V | 0.44944 V | 0.47730 V | 0.42109 V | met |
-| TC, box method, 0.75 V range | ≤ 100 ppm/°C | 35.0 | 28.2 | 43.4 | met, extracted core |
-| TC, box method, 0.45 V range | ≤ 100 ppm/°C | 34.2 | 18.2 | 46.6 | met, extracted core |
-| TC at tt (stretch) | ≤ 40 ppm/°C | 35.0 | | | met, extracted core |
+| VREF, 0.75 V range | 0.7425 to 0.7575 V at tt, 0.66 to 0.84 V | 0.75024 V | 0.79112 V | 0.70517 V | met |
+| VREF, 0.45 V range | 0.4455 to 0.4545 V at tt, 0.396 to 0.504 V | 0.44929 V | 0.47726 V | 0.42064 V | met |
+| TC, box method, 0.75 V range | ≤ 100 ppm/°C | 33.9 | 28.6 | 40.7 | met, extracted core |
+| TC, box method, 0.45 V range | ≤ 100 ppm/°C | 33.1 | 18.4 | 43.9 | met, extracted core |
+| TC at tt (stretch) | ≤ 40 ppm/°C | 33.9 | | | met, extracted core |
 | VREF spread, 30 seeds | sigma/mean ≤ 1.5 % at tt | 1.13 % | | | met |
-| Low-voltage deviation, 30 seeds, worst | ≤ 1 % at slow_cold | | 0.049 % | | met |
-| PSRR at 1 kHz, worse range | ≥ 40 dB | 54.3 dB | 48.6 dB | 51.2 dB | met, extracted core |
-| Phase margin, amplifier loop | ≥ 50° | 60.9° | 65.2° | 58.2° | met, extracted core |
-| Start-up, 1 % of final | ≤ 100 us | 42.9 us | 48.9 us | 43.0 us | met |
-| Supply current | ≤ 12 uA at tt | 10.88 uA | | | met |
-| RSEL settling to 0.1 %, worse step (stretch) | ≤ 20 us | 20.2 us | 21.0 us | 20.6 us | missed, pending |
-| Model against transistors, -20 to 85 °C, both ranges | ≤ 1.5 mV | 0.028 mV | 0.017 mV | 0.128 mV | met |
+| Low-voltage deviation, 30 seeds, worst | ≤ 1 % at slow_cold | | 0.050 % | | met |
+| PSRR at 1 kHz, worse range | ≥ 40 dB | 54.0 dB | 48.6 dB | 50.9 dB | met, extracted core |
+| Phase margin, amplifier loop | ≥ 50° | 62.1° | 65.0° | 59.1° | met, extracted core |
+| Start-up, 1 % of final | ≤ 100 us | 44.9 us | 49.7 us | 46.6 us | met |
+| Supply current | ≤ 12 uA at tt | 11.02 uA | | | met |
+| RSEL settling to 0.1 %, worse step (stretch) | ≤ 20 us | 21.8 us | 24.4 us | 20.4 us | missed, pending |
+| Model against transistors, -20 to 85 °C, both ranges | ≤ 1.5 mV | 0.026 mV | 0.016 mV | 0.122 mV | met |
 
-The project adds its own rows, all met in the same run against 50° or 100 us:
+The project adds its own rows, against 50°, 100 us or 10 %:
 
-| Row | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| Phase margin, ctat loop | 86.3° | 86.9° | 85.6° |
-| Phase margin, cascode servo loop | 66.4° | 73.3° | 65.5° |
-| Restart after GP is held at VSS | 31.6 us | 19.2 us | 17.3 us |
-| Restart after EN goes high | 31.6 us | 39.1 us | 31.8 us |
-| Restart after a 10 us dip to 0.9 V | 23.9 us | 14.3 us | 17.9 us |
-| Restart after CAS is held at VDD | 17.6 us | 15.3 us | 28.1 us |
-| Worst of start-up and restarts, A sink 5.5 % strong | 45.0 us | 51.1 us | 45.6 us |
-| Worst of start-up and restarts, B sink 5.5 % strong | 45.3 us | 50.4 us | 46.6 us |
-| Model VREF at 27 °C, 0.75 V range | 0.75051 V | | |
+| Row | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|
+| Phase margin, ctat loop | 86.2° | 86.8° | 85.6° | met |
+| Phase margin, cascode servo loop | 82.4° | 87.6° | 81.2° | met |
+| Restart after GP is held at VSS | 18.5 us | 18.5 us | 28.9 us | met |
+| Restart after EN goes high | 33.7 us | 40.4 us | 34.7 us | met |
+| Restart after a 10 us dip to 0.9 V | 21.5 us | 15.9 us | 17.6 us | met |
+| Restart after CAS is held at VDD | 19.4 us | 15.5 us | 25.0 us | met |
+| Worst of start-up and restarts, A sink 5.5 % strong | 47.0 us | 51.5 us | 48.8 us | met |
+| Worst of start-up and restarts, B sink 5.5 % strong | 47.4 us | 51.5 us | 49.8 us | met |
+| Settling after a 1 ms supply ramp ends, worse range | 0 us | 0 us | 0 us | met |
+| Settling after a slow sag to 0.8 V, worse range | 0 us | 0 us | 0 us | met |
+| Peak of VREF over its final value, 10 us and 1 ms ramps, worse range | 113.0 % | 111.6 % | 50.6 % | missed, pending |
+| Model VREF at 27 °C, 0.75 V range | 0.75025 V | | | met |
 
-Two crossings of the ranges run in CI as their own configuration (schematic throughout), both at 1.08 V, with every row met:
+A settling time of 0 us means that VREF was already within 1 % of its final value when the supply ramp or the sag ended. The worst peaks come from the 10 us ramp in the 0.45 V range. The 1 ms ramp gives 7.7 / 33.0 % at tt, 7.1 / 43.2 % at slow_cold and 4.6 / 30.1 % at fast_hot (0.75 / 0.45 V range).
+
+Two crossings of the ranges run in CI as their own configuration (schematic throughout), both at 1.08 V:
 
 | Row | ff, high-sheet rppd, 27 °C | ss, low-sheet rppd, 85 °C |
 |---|---|---|
-| VREF, 0.75 / 0.45 V range | 0.67144 / 0.40500 V | 0.83420 / 0.49828 V |
-| TC, box method, 0.75 / 0.45 V range | 84.4 / 71.9 ppm/°C | 73.8 / 83.8 ppm/°C |
-| PSRR at 1 kHz, worse range | 49.0 dB | 44.9 dB |
-| Phase margin, amplifier and servo loops | 63.8° and 68.9° | 60.1° and 79.2° |
-| Start-up, 1 % of final | 46.6 us | 47.8 us |
+| VREF, 0.75 / 0.45 V range | 0.67084 / 0.40464 V | 0.83389 / 0.49819 V |
+| TC, box method, 0.75 / 0.45 V range | 85.5 / 73.1 ppm/°C | 72.0 / 83.1 ppm/°C |
+| PSRR at 1 kHz, worse range, 10 mismatch samples | 48.4 to 49.1 dB | 44.6 to 48.1 dB |
+| Phase margin, amplifier and servo loops | 64.9° and 82.4° | 60.5° and 81.7° |
+| Start-up, 1 % of final | 48.7 us | 50.2 us |
+| Settling after a 1 ms ramp and after a slow sag | 0 and 0 us | 0 and 0 us |
+| Peak of VREF over its final value, worse range | 88.7 %, missed | 14.6 %, missed |
 
-All four planted faults are caught: the 1:7 Q2 array by vref_tt (0.72309 V) and by the model's VREF (0.72310 V), the Miller capacitor at a tenth by pm (-33.5° to -14.2°), and a shorted R1 unit in the drawn core by the core's resistor-ratio row. All three configurations end SIGNOFF PASS. The RSEL stretch row gates nothing and stands in `signoff/pending`, which CI prints at its end.
+All four planted faults are caught: the 1:7 Q2 array by vref_tt (0.72283 V) and by the model's VREF (0.72284 V), the Miller capacitor at a tenth by pm (-33.1° to -13.7°), and a shorted R1 unit in the drawn core by the core's resistor-ratio row. velin_core ends SIGNOFF PASS. velin and velin_crossings end SIGNOFF OPEN, with the start-up overshoot as their only failing row, and it stands in `signoff/pending` with the RSEL stretch row. CI prints that list at its end.
 
-The datasheet (`doc/datasheet.rst`) adds the curves, the noise, the power-down current and the supply current against VDD.
+The datasheet (`doc/datasheet.rst`) adds the curves, the noise, the power-down current, the supply current against VDD and the per-part figures over mismatch samples.
 
 ## Ports
 
