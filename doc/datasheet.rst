@@ -11,7 +11,8 @@ is untrimmed.
 
 .. code-block:: text
 
-   EN ──► startup ── pulls GP low and holds CAS low until the sense unit carries I_P
+   EN ──► startup ── pulls GP low and holds CAS low until the sense unit carries I_P,
+                     and pulls CAS low while GP is railed
 
    ptat_core (Q1 16 x 1, Q2 128 x 1, R1) ── A, B ──► ota ── GP ──► mirror, GP units (I_P + I_C each)
    mirror, GP units ── cascodes on CAS ──► A, B, Y, SNS
@@ -95,7 +96,7 @@ resistors and the transistors pull VREF furthest apart.
 Characteristics
 ---------------
 
-The figures come from the CI run on a fresh clone of commit dea49b5
+The figures come from the CI run on a fresh clone of commit 40cb116
 (``.ci/run``, which calls ``signoff run`` on every configuration). The
 three corners run the extracted velin_core with the mirror, servo and
 start-up as schematics. The two crossings run every block as a schematic.
@@ -114,88 +115,114 @@ which come from the datasheet runs.
      - ss_res_bcs_hot
    * - VREF, 0.75 V range
      - 0.7425 to 0.7575 V at tt, 0.66 to 0.84 V
-     - 0.75050 V
-     - 0.79120 V
-     - 0.70594 V
-     - 0.67144 V
-     - 0.83420 V
+     - 0.75024 V
+     - 0.79112 V
+     - 0.70517 V
+     - 0.67084 V
+     - 0.83389 V
    * - VREF, 0.45 V range
      - 0.4455 to 0.4545 V at tt, 0.396 to 0.504 V
-     - 0.44944 V
-     - 0.47730 V
-     - 0.42109 V
-     - 0.40500 V
-     - 0.49828 V
+     - 0.44929 V
+     - 0.47726 V
+     - 0.42064 V
+     - 0.40464 V
+     - 0.49819 V
    * - TC, box method, -20 to 85 °C, 0.75 V range
      - 100 ppm/°C (40 at tt, stretch)
-     - 35.0
-     - 28.2
-     - 43.4
-     - 84.4
-     - 73.8
+     - 33.9
+     - 28.6
+     - 40.7
+     - 85.5
+     - 72.0
    * - TC, box method, -20 to 85 °C, 0.45 V range
      - 100 ppm/°C
-     - 34.2
-     - 18.2
-     - 46.6
-     - 71.9
-     - 83.8
+     - 33.1
+     - 18.4
+     - 43.9
+     - 73.1
+     - 83.1
    * - PSRR at 1 kHz, worse range
      - 40 dB minimum
-     - 54.3 dB
+     - 54.0 dB
      - 48.6 dB
-     - 51.2 dB
-     - 49.0 dB
-     - 44.9 dB
+     - 50.9 dB
+     - 48.4 to 49.1 dB (10 parts)
+     - 44.6 to 48.1 dB (10 parts)
    * - Phase margin, amplifier loop
      - 50° minimum
-     - 60.9°
-     - 65.2°
-     - 58.2°
-     - 63.8°
-     - 60.1°
+     - 62.1°
+     - 65.0°
+     - 59.1°
+     - 64.9°
+     - 60.5°
    * - Phase margin, cascode servo loop
      - 50° minimum
-     - 66.4°
-     - 73.3°
-     - 65.5°
-     - 68.9°
-     - 79.2°
+     - 82.4°
+     - 87.6°
+     - 81.2°
+     - 82.4°
+     - 81.7°
    * - Phase margin, ctat loop
      - 50° minimum
-     - 86.3°
-     - 86.9°
+     - 86.2°
+     - 86.8°
      - 85.6°
      - 88.4°
-     - 86.5°
-   * - Start-up to 1 % from the supply ramp
+     - 86.4°
+   * - Start-up to 1 % from a 10 us supply ramp
      - 100 us
-     - 42.9 us
-     - 48.9 us
-     - 43.0 us
+     - 44.9 us
+     - 49.7 us
      - 46.6 us
-     - 47.8 us
+     - 48.7 us
+     - 50.2 us
+   * - Settling after a 1 ms supply ramp ends, and after a slow sag to 0.8 V
+     - 100 us
+     - 0 / 0 us
+     - 0 / 0 us
+     - 0 / 0 us
+     - 0 / 0 us
+     - 0 / 0 us
+   * - Peak of VREF over its final value, 10 us ramp, 0.75 / 0.45 V range
+     - 10 % (missed)
+     - 50.5 / 113.0 %
+     - 31.8 / 111.6 %
+     - 30.3 / 50.6 %
+     - 48.2 / 88.7 %
+     - 0.0 / 14.6 %
+   * - Peak of VREF over its final value, 1 ms ramp, 0.75 / 0.45 V range
+     - 10 % (missed)
+     - 7.7 / 33.0 %
+     - 7.1 / 43.2 %
+     - 4.6 / 30.1 %
+     - 0.5 / 0.6 %
+     - 5.3 / 0.4 %
    * - RSEL settling to 0.1 %, to 0.45 V / to 0.75 V
      - 20 us (stretch)
-     - 13.1 / 20.2 us
-     - 10.3 / 21.0 us
-     - 11.6 / 20.6 us
-     - 6.7 / 25.3 us
-     - 15.2 / 17.2 us
+     - 11.8 / 21.8 us
+     - 8.9 / 24.4 us
+     - 11.2 / 20.4 us
+     - 9.9 / 28.7 us
+     - 13.4 / 18.6 us
    * - Supply current
      - 12 uA at tt
-     - 10.88 uA
+     - 11.02 uA
      -
      -
      -
      -
    * - Model against transistors, -20 to 85 °C, both ranges
      - 1.5 mV
-     - 0.028 mV
-     - 0.017 mV
-     - 0.128 mV
+     - 0.026 mV
+     - 0.016 mV
+     - 0.122 mV
      -
      -
+
+A settling time of 0 us means that VREF was already within 1 % of its
+final value when the ramp or the sag ended. The peak rows are the
+project's startup_overshoot row, which misses at every corner and
+crossing and stands in the pending list.
 
 Mismatch, from the same CI run (30 samples, seeds 1 to 30) and from
 ``make mismatch`` (300 samples, seeds 1 to 300, commit dea49b5):
@@ -384,14 +411,21 @@ Behavioural model
 quadratic in temperature, with k and R_s for the range that RSEL selects
 and EN stopping the output current. The model bench fits the terms at each
 corner from the transistor circuit's own currents over -20 to 85 °C and
-compares the model with it. The largest difference is 0.128 mV at
+compares the model with it. The largest difference is 0.122 mV at
 fast_hot, against 1.5 mV. The model has no supply dependence, start-up
 or loop dynamics, and its parameters hold for one corner at a time.
 
 Open items
 ----------
 
+- VREF overshoots after the supply ramp: by 50.5 % (0.75 V range) and
+  113.0 % (0.45 V range) at tt after a 10 us ramp, and by up to 43 % in the
+  0.45 V range after a 1 ms ramp, against the project's 10 % row. After a
+  fast ramp the injector pulls GP far below its settled value, and during a
+  slow ramp the output units pull VREF towards VDD while the core lacks
+  headroom. A reference buffer behind the cell must tolerate VREF up to
+  VDD during power-up.
 - RSEL settling misses its 20 us stretch at every corner, on the step
-  back to the 0.75 V range (20.2 to 21.0 us, and 25.3 us at ff with
+  back to the 0.75 V range (20.4 to 24.4 us, and 28.7 us at ff with
   high-sheet rppd and 1.08 V). The cascode servo sits on its rail in the
-  0.45 V range and takes about 13 us to leave it.
+  0.45 V range and must slew back.

@@ -1111,12 +1111,159 @@ At that crossing a nominal sag to 0.8 V with a 10 us return took 104 to
 ``make ramps`` (``sweeps/velin_ramps.toml``, schematic) starts both ranges
 from ramps of 10 us to 10 ms and takes them through sags to 0.9, 0.8, 0.7
 and 0.6 V (500 us down, 200 us there, 500 us back), at the three corners,
-the two crossings of CI and the five crossings of ``make crossings``. On
-the circuit of commit 6e5ab6b, before the start-up change, every one of
-the 100 nominal runs ended at its own VREF, the slowest within 45.8 us of
-the end of a ramp (ss, 1.08 V, 85 °C, 10 us ramp) and within 1.8 us of the
-return from a sag. The nominal runs could not show the offset-decided
-state above, which only mismatch seeds reached.
+the two crossings of CI and the five crossings of ``make crossings``. In
+its configuration ff_res_wcs_low is CI's ff_res_wcs (1.08 V), and
+ff_res_wcs is the crossing run's (1.2 V). On commit 40cb116, in a clean
+clone, every one of the 100 runs ends at its own VREF and the run ends
+SIGNOFF PASS. The slowest settling is 43.8 us after a 10 us ramp (ss,
+1.08 V, 85 °C), counted from the end of the ramp, and every sag is within
+1 % when the supply is back. The peaks belong to the start-up overshoot
+(see its note). The two tables give every run.
+
+.. list-table:: Ramps: settling after the ramp ends (us) / peak over the final value, 0.75 / 0.45 V range (%)
+   :header-rows: 1
+
+   * - Corner
+     - 10 us
+     - 100 us
+     - 300 us
+     - 1 ms
+     - 3 ms
+     - 10 ms
+   * - tt
+     - 34.4 / 50.7 / 117.3
+     - 3.9 / 0.0 / 13.2
+     - 0.0 / 1.5 / 0.6
+     - 0.0 / 2.4 / 0.6
+     - 0.0 / 1.7 / 0.5
+     - 0.0 / 0.6 / 0.5
+   * - slow_cold
+     - 39.1 / 32.1 / 112.8
+     - 19.9 / 31.1 / 109.9
+     - 0.0 / 4.8 / 68.3
+     - 0.0 / 0.2 / 33.8
+     - 0.0 / 0.0 / 10.3
+     - 0.0 / 0.0 / 0.4
+   * - fast_hot
+     - 35.8 / 31.6 / 52.4
+     - 0.4 / 1.0 / 0.9
+     - 0.0 / 6.4 / 1.0
+     - 0.0 / 4.4 / 1.2
+     - 0.0 / 1.5 / 1.3
+     - 0.0 / 0.3 / 1.3
+   * - ff_res_wcs_low
+     - 38.5 / 48.2 / 88.7
+     - 1.4 / 0.0 / 0.0
+     - 0.0 / 0.5 / 0.7
+     - 0.0 / 0.5 / 0.6
+     - 0.0 / 0.1 / 0.6
+     - 0.0 / 0.0 / 0.6
+   * - ss_res_bcs_hot
+     - 40.2 / 0.0 / 14.6
+     - 15.5 / 0.0 / 1.5
+     - 0.0 / 7.8 / 0.4
+     - 0.0 / 5.3 / 0.4
+     - 0.0 / 2.4 / 0.4
+     - 0.0 / 1.0 / 0.3
+   * - ss_low_cold
+     - 35.7 / 29.1 / 109.0
+     - 16.2 / 25.5 / 101.8
+     - 0.0 / 1.4 / 62.2
+     - 0.0 / 0.9 / 29.7
+     - 0.0 / 0.5 / 6.8
+     - 0.0 / 0.0 / 0.4
+   * - ff_low_hot
+     - 39.2 / 0.0 / 0.0
+     - 0.6 / 1.0 / 0.8
+     - 0.0 / 5.2 / 1.0
+     - 0.0 / 4.3 / 1.3
+     - 0.0 / 1.6 / 1.4
+     - 0.0 / 0.4 / 1.7
+   * - ff_res_wcs
+     - 37.0 / 70.9 / 168.8
+     - 0.0 / 0.3 / 0.2
+     - 0.0 / 0.4 / 0.8
+     - 0.0 / 0.4 / 0.7
+     - 0.0 / 0.0 / 0.7
+     - 0.0 / 0.0 / 0.7
+   * - ss_res_bcs
+     - 34.1 / 33.8 / 83.7
+     - 10.2 / 7.3 / 29.5
+     - 0.0 / 2.0 / 12.7
+     - 0.0 / 6.6 / 0.5
+     - 0.0 / 4.9 / 0.5
+     - 0.0 / 3.1 / 0.5
+   * - ss_low_hot
+     - 43.8 / 0.0 / 11.4
+     - 19.9 / 3.9 / 8.3
+     - 0.0 / 5.1 / 8.4
+     - 0.0 / 6.3 / 0.4
+     - 0.0 / 2.8 / 0.4
+     - 0.0 / 1.2 / 0.4
+
+.. list-table:: Sags: settling after the supply is back (us) / peak after the sag begins, 0.75 / 0.45 V range (%)
+   :header-rows: 1
+
+   * - Corner
+     - 0.9 V
+     - 0.8 V
+     - 0.7 V
+     - 0.6 V
+   * - tt
+     - 0.0 / 0.0 / 0.4
+     - 0.0 / 3.1 / 0.6
+     - 0.0 / 2.5 / 0.6
+     - 0.0 / 2.4 / 0.6
+   * - slow_cold
+     - 0.0 / 0.0 / 0.4
+     - 0.0 / 0.1 / 0.4
+     - 0.0 / 0.1 / 0.4
+     - 0.0 / 0.2 / 3.8
+   * - fast_hot
+     - 0.0 / 0.1 / 0.3
+     - 0.0 / 1.7 / 0.6
+     - 0.0 / 4.2 / 1.3
+     - 0.0 / 4.8 / 7.5
+   * - ff_res_wcs_low
+     - 0.0 / 0.0 / 0.3
+     - 0.0 / 0.1 / 0.6
+     - 0.0 / 0.4 / 0.6
+     - 0.0 / 0.4 / 2.4
+   * - ss_res_bcs_hot
+     - 0.0 / 1.9 / 0.2
+     - 0.0 / 3.3 / 0.4
+     - 0.0 / 4.1 / 0.4
+     - 0.0 / 4.9 / 0.4
+   * - ss_low_cold
+     - 0.0 / 0.2 / 0.4
+     - 0.0 / 0.7 / 0.4
+     - 0.0 / 0.8 / 8.7
+     - 0.0 / 0.9 / 0.4
+   * - ff_low_hot
+     - 0.0 / 0.0 / 0.2
+     - 0.0 / 0.7 / 0.5
+     - 0.0 / 3.2 / 1.3
+     - 0.0 / 4.0 / 8.0
+   * - ff_res_wcs
+     - 0.0 / 0.0 / 0.4
+     - 0.0 / 0.1 / 0.7
+     - 0.0 / 0.4 / 1.0
+     - 0.0 / 0.4 / 7.0
+   * - ss_res_bcs
+     - 0.0 / 2.6 / 0.5
+     - 0.0 / 6.9 / 0.5
+     - 0.0 / 6.7 / 0.5
+     - 0.0 / 6.6 / 0.5
+   * - ss_low_hot
+     - 0.0 / 1.1 / 0.2
+     - 0.0 / 3.9 / 0.4
+     - 0.0 / 4.9 / 0.4
+     - 0.0 / 5.7 / 0.4
+
+On the circuit of commit 6e5ab6b, before the start-up change, the same
+100 nominal runs also ended at their VREF (slowest 45.8 us). The nominal
+runs could not show the offset-decided state above, which only mismatch
+seeds reached.
 
 PSRR at the hot low-supply crossing over mismatch
 -------------------------------------------------
