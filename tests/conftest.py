@@ -17,6 +17,8 @@ DECKS = {
     "hint_fixture.cir": ["hint_op.raw", "hint_settle.raw"],
     "model_fixture.cir": ["model_fixture.raw", "model_half.raw"],
     "noise_fixture.cir": ["noise_spectrum.raw", "noise_fixture.log"],
+    "ramp_fixture.cir": ["ramp.raw"],
+    "ramp_railed.cir": ["ramp_railed.raw"],
 }
 
 _ERROR_LINE = re.compile(r"^\s*error\b", re.IGNORECASE | re.MULTILINE)

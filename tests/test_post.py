@@ -1,4 +1,5 @@
 import math
+import shutil
 
 import numpy as np
 import pytest
@@ -88,3 +89,31 @@ def test_parameter_seconds_unset(monkeypatch):
     monkeypatch.delenv("SIGNOFF_RAMP", raising=False)
     with pytest.raises(RuntimeError):
         post.parameter_seconds("SIGNOFF_RAMP")
+
+
+# The fixture's copies: the slow 0.75 V copy peaks 8 % over 0.75 V during the
+# ramp and returns from its sag to 0.5 V within 19.4 us, the slow 0.45 V copy
+# falls from 0.5 V and enters its band 41 us after the ramp, and the fast
+# copies peak at 20 and 40 %.
+RAMP_FIGURES = {"ramp_settle_075_us": 0.0, "ramp_settle_045_us": 41.0, "sag_settle_075_us": 19.4,
+                "peak_slow_075_pct": 8.0, "peak_slow_045_pct": 100 / 9, "peak_fast_075_pct": 20.0,
+                "peak_fast_045_pct": 40.0, "ramp_settle_us": 41.0, "sag_settle_us": 19.4, "overshoot_pct": 40.0}
+
+
+def run_ramp_post(raw, tmp_path, monkeypatch):
+    shutil.copy(raw, tmp_path / "ramp.raw")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    return post.main(["post", "ramp"])
+
+
+def test_ramp_post_known_answer(raw_dir, tmp_path, monkeypatch, capsys):
+    assert run_ramp_post(raw_dir / "ramp.raw", tmp_path, monkeypatch) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    for name, value in RAMP_FIGURES.items():
+        assert float(printed[name]) == pytest.approx(value, abs=0.05), name
+
+
+def test_ramp_post_refuses_a_copy_left_near_vdd(raw_dir, tmp_path, monkeypatch, capsys):
+    assert run_ramp_post(raw_dir / "ramp_railed.raw", tmp_path, monkeypatch) == 1
+    assert "VREF 1.1900 V is outside" in capsys.readouterr().err

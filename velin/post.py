@@ -121,8 +121,8 @@ def line():
 
 def tc_curves(path, windows=(WINDOW_075, WINDOW_045)):
     """Temperatures and the settled VREF of each range at each, from the tc
-    bench's raw file, keyed as its figures. VREF must lie inside the windows
-    of the 0.75 V and the 0.45 V range at every temperature."""
+    bench's raw file, keyed as its figures. VREF of each range must lie
+    inside its window (0.75 V range first) at every temperature."""
     temps = []
     curves = {"tc_ppm": [], "tc_045_ppm": []}
     for plot in read_raw(path):
