@@ -240,10 +240,69 @@ Mismatch, from the same CI run (30 samples, seeds 1 to 30) and from
      - 1.19 % (0.72278 to 0.77821 V)
    * - Worst deviation at 1.08 V from VREF at 1.2 V, slow_cold
      - 1 %
-     - 0.049 %
+     - 0.050 %
      - 0.058 %
 
-Every sample starts at 1.08 V at slow_cold.
+Every sample starts at 1.08 V at slow_cold. The 300-sample figures are
+from the circuit of commit dea49b5, before the servo and start-up changes
+of commit 40cb116, and were not run again.
+
+Parts over mismatch
+-------------------
+
+At the two crossings the window rows are judged on the nominal part. Over
+100 mismatch samples (``make vref-mismatch`` at commit 40cb116, seeds 1 to
+100, schematic) VREF spreads as follows, and some parts leave the window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Range
+     - Nominal
+     - Median
+     - Least
+     - Greatest
+     - Sigma over mean
+     - Parts outside the window
+   * - ff_res_wcs
+     - 0.75 V
+     - 0.6708 V
+     - 0.6708 V
+     - 0.6449 V
+     - 0.6874 V
+     - 1.19 %
+     - 8 of 100
+   * - ff_res_wcs
+     - 0.45 V
+     - 0.4046 V
+     - 0.4042 V
+     - 0.3943 V
+     - 0.4186 V
+     - 1.09 %
+     - 3 of 100
+   * - ss_res_bcs_hot
+     - 0.75 V
+     - 0.8339 V
+     - 0.8332 V
+     - 0.8054 V
+     - 0.8522 V
+     - 1.06 %
+     - 22 of 100
+   * - ss_res_bcs_hot
+     - 0.45 V
+     - 0.4982 V
+     - 0.4976 V
+     - 0.4867 V
+     - 0.5132 V
+     - 0.95 %
+     - 11 of 100
+
+The PSRR at 1 kHz holds over 10 parts at each crossing, 48.4 to 49.1 dB at
+ff_res_wcs and 44.6 to 48.1 dB at ss_res_bcs_hot (the CI run above), and
+the amplifier loop's margin over 10 parts reads 64.3 to 65.4° and 60.3 to
+61.0° there (``signoff sim signoff/velin_crossings.toml stb --samples 10``
+on the cells of commit 40cb116).
 
 Curves
 ------

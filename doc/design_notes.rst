@@ -1293,7 +1293,17 @@ the nominal VREF at that crossing is 0.834 V.
   6b20b8e: 48.41 to 49.12 dB at ff with high-sheet rppd, and 44.57 to
   48.08 dB at ss with low-sheet rppd and 85 °C, every sample at its
   operating point (``signoff sim signoff/velin_crossings.toml psrr --corner
-  NAME --samples 10``).
+  NAME --samples 10``). In the CI run of commit 40cb116 the row reads 48.44
+  to 49.14 dB and 44.60 to 48.12 dB.
+- The stb bench reaches its operating point in every one of 10 samples at
+  both crossings (cells of commit 40cb116): amplifier loop 64.3 to 65.4°
+  at ff with high-sheet rppd and 60.3 to 61.0° at the hot crossing, servo
+  81.1 to 83.5° and 80.5 to 83.2°.
+- Over 100 samples (``make vref-mismatch``, commit 40cb116) VREF at the hot
+  crossing spans 0.8054 to 0.8522 V in the 0.75 V range, and 22 parts lie
+  above 0.84 V. At ff with high-sheet rppd it spans 0.6449 to 0.6874 V,
+  and 8 parts lie under 0.66 V. The datasheet gives both ranges. The window
+  rows stay on the nominal part, as the specification states them.
 
 The settle before the hinted Newton point of the AC benches was cut from
 800 to 500 us. At 300 us tt and slow_cold gave their former figures, but
