@@ -1303,7 +1303,7 @@ the nominal VREF at that crossing is 0.834 V.
   crossing spans 0.8054 to 0.8522 V in the 0.75 V range, and 22 parts lie
   above 0.84 V. At ff with high-sheet rppd it spans 0.6449 to 0.6874 V,
   and 8 parts lie under 0.66 V. The datasheet gives both ranges. The window
-  rows stay on the nominal part, as the specification states them.
+  rows stay on the nominal part.
 
 The settle before the hinted Newton point of the AC benches was cut from
 800 to 500 us. At 300 us tt and slow_cold gave their former figures, but
