@@ -72,7 +72,7 @@ crossings:
 	signoff run $(CROSSINGS) -j $(JOBS) --out build/crossings
 
 # Supply ramps of 10 us to 10 ms and sags to 0.9 to 0.6 V at every corner
-# and crossing, schematic
+# and crossing, and the slowest of them over 6 mismatch samples, schematic
 RAMPS := sweeps/velin_ramps.toml
 
 ramps:
