@@ -117,3 +117,12 @@ def test_ramp_post_known_answer(raw_dir, tmp_path, monkeypatch, capsys):
 def test_ramp_post_refuses_a_copy_left_near_vdd(raw_dir, tmp_path, monkeypatch, capsys):
     assert run_ramp_post(raw_dir / "ramp_railed.raw", tmp_path, monkeypatch) == 1
     assert "VREF 1.1900 V is outside" in capsys.readouterr().err
+
+
+def test_same_point_after_a_sag():
+    before = {"final_075_v": 0.7500, "final_045_v": 0.4500}
+    post.same_point(before, {"final_075_v": 0.7507, "final_045_v": 0.4496}, "after the sag")
+    with pytest.raises(post.NotStarted, match="045: VREF 0.4510 V after the sag"):
+        post.same_point(before, {"final_075_v": 0.7500, "final_045_v": 0.4510}, "after the sag")
+    with pytest.raises(post.NotStarted, match="075"):
+        post.same_point({"final_075_v": 0.7508, "final_045_v": 0.45}, before, "after the sag")

@@ -165,9 +165,9 @@ def tc_parts():
 def vref_parts():
     plot, t = tran(run_file("vref.raw"))
     temp = corner_temp()
-    for (label, vector, prefix, _), band in zip(range_copies(None), (STARTED_075, STARTED_045)):
+    for label, vector, prefix in range_copies(None):
         vref = plot.vector(vector).real
-        check_started(label, r1_drop_of(plot, prefix)[-1], vref[-1], temp, band)
+        check_started(label, r1_drop_of(plot, prefix)[-1], vref[-1], temp, STARTED[label])
         measure.settle_time(t, vref, 1e-4)
         figure(f"vref_{label}_v", mean_between(t, vref, t[-1] - 5e-6, t[-1]))
 
@@ -228,32 +228,47 @@ def skew():
 
 
 RANGES = (("075", "low", WINDOW_075), ("045", "high", WINDOW_045))
+STARTED = {"075": STARTED_075, "045": STARTED_045}
+
+# VREF back from a sag must match its value before the sag this closely.
+SAME_POINT = 1e-3
 
 
 def range_copies(copy):
-    """(label, VREF vector, instance prefix, window) for each range of a
-    bench's copy: XCOPY_LOW and XCOPY_HIGH, or XDUT_LOW and XDUT_HIGH with
-    VREF at vref_low and vref_high for copy None."""
+    """(label, VREF vector, instance prefix) for each range of a bench's
+    copy: XCOPY_LOW and XCOPY_HIGH, or XDUT_LOW and XDUT_HIGH with VREF at
+    vref_low and vref_high for copy None."""
     if copy is None:
-        return [(label, f"v(vref_{suffix})", f"xdut_{suffix}.", window) for label, suffix, window in RANGES]
-    return [(label, f"v(vref_{copy}_{suffix})", f"x{copy}_{suffix}.", window) for label, suffix, window in RANGES]
+        return [(label, f"v(vref_{suffix})", f"xdut_{suffix}.") for label, suffix, _ in RANGES]
+    return [(label, f"v(vref_{copy}_{suffix})", f"x{copy}_{suffix}.") for label, suffix, _ in RANGES]
 
 
 def recovery(plot, t, copy, start, stop, temp, peak_from=0.0):
     """Per range, from the record up to stop: the settling to 1 % after
-    start and the peak over the final value from peak_from on, once the cell
-    is shown started at stop."""
+    start, the peak over the final value from peak_from on, and the final
+    value, once the cell is shown started at stop. The ramp and sag benches
+    also run over mismatch samples, so the started check takes the AC
+    benches' band, not the nominal window."""
     keep = t <= stop + 1e-12
     peak_part = keep & (t >= peak_from)
     figures = {}
-    for label, vector, prefix, window in range_copies(copy):
+    for label, vector, prefix in range_copies(copy):
         vref = plot.vector(vector).real
         check_started(f"{label} at {stop * 1e6:g} us", value_at(t, r1_drop_of(plot, prefix), stop),
-                      value_at(t, vref, stop), temp, window)
+                      value_at(t, vref, stop), temp, STARTED[label])
         final = mean_between(t, vref, stop - 5e-6, stop)
         figures[f"settle_{label}_us"] = measure.settle_time(t[keep], vref[keep], 0.01, t_start=start) * 1e6
         figures[f"peak_{label}_pct"] = measure.overshoot_pct(vref[peak_part], final)
+        figures[f"final_{label}_v"] = final
     return figures
+
+
+def same_point(before, after, what):
+    """Raise NotStarted unless each range's final VREF after matches before."""
+    for label, _, _ in RANGES:
+        reference, value = before[f"final_{label}_v"], after[f"final_{label}_v"]
+        if abs(value - reference) > SAME_POINT * reference:
+            raise NotStarted(f"{label}: VREF {value:.4f} V {what} differs from {reference:.4f} V before it")
 
 
 def worst(figures, name):
@@ -272,6 +287,7 @@ def ramp():
     slow = recovery(plot, t, "slow", RAMP_END, RAMP_WINDOW_END, temp)
     fast = recovery(plot, t, "fast", 0.0, t[-1], temp)
     sag = recovery(plot, t, "slow", SAG_END, t[-1], temp, peak_from=RAMP_WINDOW_END)
+    same_point(slow, sag, "after the sag")
     for label, _, _ in RANGES:
         figure(f"ramp_settle_{label}_us", slow[f"settle_{label}_us"])
         figure(f"sag_settle_{label}_us", sag[f"settle_{label}_us"])
@@ -300,7 +316,9 @@ SAG_START, SAG_BACK = 200e-6, 1.4e-3
 def sags():
     """The sags sweep: settling after the supply is back from $SIGNOFF_SAG."""
     plot, t = tran(run_file("sags.raw"))
+    before = recovery(plot, t, None, 0.0, SAG_START, corner_temp())
     figures = recovery(plot, t, None, SAG_BACK, t[-1], corner_temp(), peak_from=SAG_START)
+    same_point(before, figures, "after the sag")
     for name, value in figures.items():
         figure(name, value)
     figure("settle_us", worst(figures, "settle"))
