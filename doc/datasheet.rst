@@ -298,6 +298,55 @@ At the two crossings the window rows are judged on the nominal part. Over
      - 0.95 %
      - 11 of 100
 
+The TC of a part moves with PTAT-shaped mismatch (the bipolar ratio, the
+A and B units and their sinks). Over 30 parts per corner (``make
+tc-mismatch`` at commit 40cb116, seeds 1 to 30, schematic, box method over
+-20 to 85 °C), in ppm/°C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - Nominal
+     - Median
+     - Worst part
+     - Parts over 100
+   * - tt
+     - 0.75 V / 0.45 V
+     - 33.3 / 32.5
+     - 42.3 / 36.0
+     - 104.1 / 86.3
+     - 1 / 0
+   * - slow_cold
+     - 0.75 V / 0.45 V
+     - 29.1 / 18.9
+     - 38.2 / 25.8
+     - 111.8 / 58.3
+     - 1 / 0
+   * - fast_hot
+     - 0.75 V / 0.45 V
+     - 40.0 / 43.2
+     - 50.0 / 45.6
+     - 116.7 / 107.0
+     - 1 / 1
+   * - ff_res_wcs
+     - 0.75 V / 0.45 V
+     - 85.5 / 73.1
+     - 89.8 / 71.4
+     - 216.1 / 130.5
+     - 11 / 4
+   * - ss_res_bcs_hot
+     - 0.75 V / 0.45 V
+     - 72.0 / 83.1
+     - 73.1 / 83.5
+     - 139.7 / 139.9
+     - 6 / 7
+
+The nominal figures here are the schematic's. The extracted core gives
+33.9, 28.6 and 40.7 ppm/°C at the three corners (table above). A trim of
+the PTAT share is the planned cure for the parts over the limit.
+
 The PSRR at 1 kHz holds over 10 parts at each crossing, 48.4 to 49.1 dB at
 ff_res_wcs and 44.6 to 48.1 dB at ss_res_bcs_hot (the CI run above), and
 the amplifier loop's margin over 10 parts reads 64.3 to 65.4° and 60.3 to

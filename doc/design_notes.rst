@@ -1427,3 +1427,65 @@ loop is out of regulation, which both mechanisms share: for example a
 switch that holds VREF low while the OTA's second stage is off, or a GP
 slew limit while KICK is high. Either changes the architecture and needs
 its own review.
+
+TC per part
+-----------
+
+``make tc-mismatch`` starts 30 mismatch samples from the ramp at six
+temperatures from -20 to 85 °C, at the three corners and the two crossings
+of CI, in both ranges (``sweeps/velin_parts.toml``, schematic, because the
+tc bench on the extracted core takes about three times as long). Its post
+script proves a started circuit by the AC benches' band, so a part whose
+VREF leaves the window at one temperature still gets its TC. On commit
+40cb116, in a clean clone, every one of the 150 runs printed its TC:
+
+.. list-table:: Box TC over 30 parts, 0.75 V / 0.45 V range (ppm/°C)
+   :header-rows: 1
+
+   * - Corner
+     - Nominal
+     - Median
+     - Least
+     - Worst part
+     - Parts over 100
+   * - tt
+     - 33.3 / 32.5
+     - 42.3 / 36.0
+     - 28.1 / 22.2
+     - 104.1 / 86.3
+     - 1 / 0
+   * - slow_cold
+     - 29.1 / 18.9
+     - 38.2 / 25.8
+     - 26.0 / 17.6
+     - 111.8 / 58.3
+     - 1 / 0
+   * - fast_hot
+     - 40.0 / 43.2
+     - 50.0 / 45.6
+     - 32.3 / 25.2
+     - 116.7 / 107.0
+     - 1 / 1
+   * - ff_res_wcs
+     - 85.5 / 73.1
+     - 89.8 / 71.4
+     - 40.7 / 23.9
+     - 216.1 / 130.5
+     - 11 / 4
+   * - ss_res_bcs_hot
+     - 72.0 / 83.1
+     - 73.1 / 83.5
+     - 33.8 / 42.6
+     - 139.7 / 139.9
+     - 6 / 7
+
+The median lies 5 to 10 ppm/°C above the nominal figure at the three
+corners, and the worst part near 100 to 120 ppm/°C, which agrees with the
+review's 12 extracted samples a corner (91.8 to 153 ppm/°C at worst). At
+the resistor crossings, where the nominal part already uses most of the
+limit, a third of the parts miss it in the 0.75 V range at ff with
+high-sheet rppd. The same target on the cells of commit 6e5ab6b, before
+the start-up change, gave 102.6 / 128.4 ppm/°C at worst at tt. The new
+devices take their own mismatch draws, so seed N is another part after the
+change, and the two records differ as two sets of 30 parts do. No row
+gates the TC per part. A trim of the PTAT share is the planned cure.
