@@ -120,7 +120,7 @@ make check    # the same set-up, then the tests, the rule script, the model's bu
 | layout/ | the KLayout script that draws velin_core, and our own check of two kit rules (LU.b and wide-line spacing) |
 | benches/ | ngspice testbenches: startup, line, tc, psrr, stb, model, rsel, restart, skew, ramp (slow ramp, sag and fast ramp), core for the drawn core alone, powerdown and idd_vdd for the datasheet, and ramps, sags and vref for the sweeps |
 | model/ | Verilog-A model of velin_ref, compiled by `make osdi` |
-| velin/ | raw-file reading, measurements, the post scripts of the benches, the hinted AC runs of psrr and stb, the model bench, and the datasheet's noise runs and plots |
+| velin/ | raw-file reading, measurements, the post scripts of the benches, the hinted AC runs of psrr and stb, the model bench, the datasheet's noise runs and plots, and the tables of figures over mismatch samples |
 | sweeps/ | configurations of the runs outside CI |
 | tests/ | pytest suite, its inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
