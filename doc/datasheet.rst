@@ -359,7 +359,7 @@ Curves
 The plots and the noise and power-down figures come from ``make
 datasheet`` (``velin/datasheet.py``), whose runs are listed in
 ``doc/datasheet/figures.md`` and named in each plot's caption. The runs
-name commit dea49b5, the circuit of the CI run above.
+name commit 40cb116, the circuit of the CI run above.
 
 .. image:: datasheet/vref_temperature.png
 
@@ -395,31 +395,31 @@ one unit against 4kTR at every corner and reads a ratio of 1.00.
      - 19.8 uV/√Hz
      - 2.44 uV/√Hz
      - 150.0 uV rms
-     - 89.4 uV rms
+     - 89.3 uV rms
    * - slow_cold
      - 66.6 uV/√Hz
      - 21.1 uV/√Hz
      - 2.47 uV/√Hz
-     - 159.9 uV rms
+     - 159.8 uV rms
      - 95.6 uV rms
    * - fast_hot
-     - 59.7 uV/√Hz
-     - 19.0 uV/√Hz
-     - 2.57 uV/√Hz
-     - 144.1 uV rms
-     - 85.6 uV rms
+     - 59.6 uV/√Hz
+     - 18.9 uV/√Hz
+     - 2.56 uV/√Hz
+     - 143.9 uV rms
+     - 85.5 uV rms
    * - ff_res_wcs
-     - 58.1 uV/√Hz
+     - 58.0 uV/√Hz
      - 18.4 uV/√Hz
      - 2.38 uV/√Hz
-     - 139.9 uV rms
-     - 84.0 uV rms
+     - 139.8 uV rms
+     - 83.9 uV rms
    * - ss_res_bcs_hot
-     - 68.7 uV/√Hz
-     - 21.8 uV/√Hz
-     - 2.71 uV/√Hz
-     - 165.1 uV rms
-     - 97.3 uV rms
+     - 68.1 uV/√Hz
+     - 21.6 uV/√Hz
+     - 2.69 uV/√Hz
+     - 163.9 uV rms
+     - 97.2 uV rms
 
 The densities are those of the 0.75 V range. Flicker noise makes 98 to
 99 % of the band power at every corner. The PMOS devices give 95 % of it
@@ -455,27 +455,30 @@ current at the end of a 400 ms record.
      - VREF, EN low, 0.75 V range
      - Within 10 % of the final current, 0.75 / 0.45 V range
    * - tt
-     - 4.6 nA
+     - 4.9 nA
      - 0.02 mV
-     - 0.07 / 0.06 ms
+     - 0.06 / 0.06 ms
    * - slow_cold
-     - 0.14 nA
+     - 0.16 nA
      - 0.002 mV
-     - 1.9 / 1.9 ms
+     - 1.6 / 1.6 ms
    * - fast_hot
-     - 124 nA
-     - 0.42 mV
+     - 128 nA
+     - 0.40 mV
      - 0.004 / 0.004 ms
    * - ff_res_wcs
-     - 14.8 nA
-     - 0.06 mV
+     - 15.5 nA
+     - 0.05 mV
      - 0.02 / 0.02 ms
    * - ss_res_bcs_hot
-     - 13.9 nA
+     - 14.2 nA
      - 0.08 mV
      - 0.02 / 0.02 ms
 
-The final current is the same in both ranges.
+The final current is the same in both ranges. At fast_hot it was 124 nA
+at commit dea49b5. With the start-up's CAS pull-down (XRC) at 1/0.5 um a
+review read 137.9 nA, 13.1 nA of it leaking through XRC with CAS at VDD,
+and at 0.5/4 um the total is 128 nA.
 
 The idd_vdd run of ``make datasheet`` starts the cell from a ramp to each
 supply level from 1.0 to 1.4 V at tt. The cell starts and settles at
@@ -490,20 +493,20 @@ every level of the sweep, 1.0 V included.
      - Supply current, 0.45 V range
      - VREF, 0.45 V range
    * - 1.08 V
-     - 10.81 uA
-     - 0.7503 V
-     - 10.73 uA
-     - 0.4499 V
-   * - 1.20 V
-     - 10.88 uA
-     - 0.7505 V
-     - 10.80 uA
-     - 0.4494 V
-   * - 1.32 V
      - 10.95 uA
-     - 0.7507 V
-     - 10.86 uA
-     - 0.4491 V
+     - 0.7500 V
+     - 10.87 uA
+     - 0.4498 V
+   * - 1.20 V
+     - 11.02 uA
+     - 0.7502 V
+     - 10.93 uA
+     - 0.4493 V
+   * - 1.32 V
+     - 11.08 uA
+     - 0.7504 V
+     - 10.99 uA
+     - 0.4490 V
 
 Line regulation over 1.08 to 1.32 V is 1.75 mV/V in the 0.75 V range and
 -3.44 mV/V in the 0.45 V range.
