@@ -798,6 +798,10 @@ configuration, which is all schematic. The figures below are from
 datasheet benches were written (it landed as 1814f81, with the same cells
 and benches).
 
+After the servo and start-up changes ``make datasheet`` ran again in a
+clean clone of commit 40cb116, and the datasheet and ``doc/datasheet/``
+quote that run.
+
 Output noise
 ------------
 
