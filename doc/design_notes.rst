@@ -1264,6 +1264,18 @@ SIGNOFF PASS. The slowest settling is 43.8 us after a 10 us ramp (ss,
      - 0.0 / 4.9 / 0.4
      - 0.0 / 5.7 / 0.4
 
+The sweep's two sample rows take the 1 ms and 10 ms ramps and the sags to
+0.8 and 0.6 V over six seeds at tt, slow_cold and the hot crossing. Run
+corner by corner on commit 93454ef (``signoff sim sweeps/velin_ramps.toml
+ramps --corner NAME --at ramp=1m,10m --samples 6``, and the same for sags),
+every one of the 72 sample runs is within 1 % of its own VREF when the
+ramp ends or the supply is back, and each part's VREF after the sag
+matches its value before it within 0.1 %. On commit ea788b5 the post
+script still took the nominal window as its proof of a started circuit,
+and two seeds at the hot crossing stopped at their own VREF of 0.849 V,
+above 0.84 V. The ramp and sag benches now take the AC benches' band and
+compare VREF before and after a sag.
+
 On the circuit of commit 6e5ab6b, before the start-up change, the same
 100 nominal runs also ended at their VREF (slowest 45.8 us). The nominal
 runs could not show the offset-decided state above, which only mismatch
