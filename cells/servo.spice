@@ -7,11 +7,9 @@ XMT TAIL IBIAS VSS VSS sg13_lv_nmos w=1u l=8u ng=1
 * INPUT PAIR
 * SENSE on the diode side, so that SENSE above REF pulls CAS down. 64 um2
 * keeps the offset near 1 mV, which costs under 1 mV/V of supply rejection.
-* Long and narrow, so the pair's V_GS exceeds the load's V_SG: the pair then
-* keeps its gain with both inputs at VDD, where a railed GP leaves DB and
-* VREF after a slow supply ramp or sag. With 8/8 um pairs on 2/8 um loads it
-* went into triode there, CAS stayed high and held the core below its PTAT
-* point, a second operating point.
+* Long and narrow, so the pair's V_GS exceeds the load's V_SG and it keeps
+* its gain with both inputs at VDD, where a railed GP leaves DB and VREF.
+* An 8/8 um pair on 2/8 um loads went into triode there.
 XM1 N1 SENSE TAIL VSS sg13_lv_nmos w=2u l=32u ng=1
 XM2 OUT1 REF TAIL VSS sg13_lv_nmos w=2u l=32u ng=1
 
