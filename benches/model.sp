@@ -10,9 +10,9 @@
 .subckt velin_ref_probed VDD VSS EN RSEL VREF
 XCORE VDD VSS GP GC_CTAT A_CORE B_CORE Y Y ISNK_CORE IBIAS VSTRING RSEL velin_core
 XMIR GP GC CAS DB A B Y SNS IBIAS ISNK VUNITS VDD VSS mirror
-XSRV DB VREF CAS IBIAS VDD VSS servo
-XSU EN GP GC CAS Y SNS ISNK VDD VSS startup
-XWIRE VDD VSS GP GC CAS A B Y ISNK IBIAS SNS VREF velin_wires
+XSRV DB VREF CAS FREE IBIAS VDD VSS servo
+XSU EN GP GC CAS FREE Y SNS ISNK VDD VSS startup
+XWIRE VDD VSS GP GC CAS A B Y ISNK IBIAS SNS FREE VREF velin_wires
 VFEED_A A A_CORE 0
 VFEED_B B B_CORE 0
 VFEED_ISNK ISNK ISNK_CORE 0

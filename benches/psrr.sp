@@ -6,9 +6,9 @@
 .subckt ref_gp VDD VSS EN RSEL VREF GP
 XCORE VDD VSS GP GC A B Y Y ISNK IBIAS VREF RSEL velin_core
 XMIR GP GC CAS DB A B Y SNS IBIAS ISNK VREF VDD VSS mirror
-XSRV DB VREF CAS IBIAS VDD VSS servo
-XSU EN GP GC CAS Y SNS ISNK VDD VSS startup
-XWIRE VDD VSS GP GC CAS A B Y ISNK IBIAS SNS VREF velin_wires
+XSRV DB VREF CAS FREE IBIAS VDD VSS servo
+XSU EN GP GC CAS FREE Y SNS ISNK VDD VSS startup
+XWIRE VDD VSS GP GC CAS A B Y ISNK IBIAS SNS FREE VREF velin_wires
 .ends ref_gp
 
 * ONE COPY PER RANGE

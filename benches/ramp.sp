@@ -1,4 +1,4 @@
-* velin-ref slow supply ramp, slow sag and fast ramp, both ranges
+* velin-ref slow supply ramp, slow sag, fast ramp and EN restarts, both ranges
 .include cells/velin_core.spice
 .include cells/velin_ref.spice
 
@@ -11,12 +11,16 @@ RSUP_SLOW_HIGH sup_slow vdd_slow_high 10
 REN_SLOW_LOW sup_slow en_slow_low 1k
 REN_SLOW_HIGH sup_slow en_slow_high 1k
 
-* FAST RAMP
+* FAST RAMP AND EN RESTARTS
+* EN rises with the supply, then goes low for 50 us at 300 us, for 200 us
+* at 700 us and for 1 ms at 1.3 ms, with 100 ns edges.
 VSUP_FAST sup_fast 0 pwl(0 0 10u {vdd})
 RSUP_FAST_LOW sup_fast vdd_fast_low 10
 RSUP_FAST_HIGH sup_fast vdd_fast_high 10
-REN_FAST_LOW sup_fast en_fast_low 1k
-REN_FAST_HIGH sup_fast en_fast_high 1k
+VEN_FAST en_fast_drive 0 pwl(0 0 10u {vdd} 300u {vdd} 300.1u 0 350u 0 350.1u {vdd}
++ 700u {vdd} 700.1u 0 900u 0 900.1u {vdd} 1.3m {vdd} 1.3001m 0 2.3m 0 2.3001m {vdd})
+REN_FAST_LOW en_fast_drive en_fast_low 1k
+REN_FAST_HIGH en_fast_drive en_fast_high 1k
 
 * RANGES
 * RSEL high follows the supply of its copy.
@@ -48,7 +52,7 @@ save v(vref_slow_low) v(xslow_low.b) v(xslow_low.xcore.xptat.c) v(xslow_low.xcor
 save v(vref_slow_high) v(xslow_high.b) v(xslow_high.xcore.xptat.c) v(xslow_high.xcore.xptat_c)
 save v(vref_fast_low) v(xfast_low.b) v(xfast_low.xcore.xptat.c) v(xfast_low.xcore.xptat_c)
 save v(vref_fast_high) v(xfast_high.b) v(xfast_high.xcore.xptat.c) v(xfast_high.xcore.xptat_c)
-tran 500n 2.8m
+tran 500n 2.8m 0 1u
 write ramp.raw
 .endc
 .end

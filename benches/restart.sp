@@ -12,9 +12,9 @@ REN en_drive en 1k
 * Placed block by block, so that GP is a net of the bench.
 XCORE vdd 0 gp gc a b y y isnk ibias vref 0 velin_core
 XMIR gp gc cas db a b y sns ibias isnk vref vdd 0 mirror
-XSRV db vref cas ibias vdd 0 servo
-XSU en gp gc cas y sns isnk vdd 0 startup
-XWIRE vdd 0 gp gc cas a b y isnk ibias sns vref velin_wires
+XSRV db vref cas free ibias vdd 0 servo
+XSU en gp gc cas free y sns isnk vdd 0 startup
+XWIRE vdd 0 gp gc cas a b y isnk ibias sns free vref velin_wires
 
 * GP HOLD
 * A kit device holds GP at VSS through the ramp and lets go at 30 us.

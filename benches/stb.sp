@@ -14,9 +14,9 @@ REN en_drive en 1k
 * join can be opened by the probes.
 XCORE vdd 0 gpo gc a b yo yg isnk ibias vref 0 velin_core
 XMIR gp gc cas db a b yo sns ibias isnk vref vdd 0 mirror
-XSRV db vref caso ibias vdd 0 servo
-XSU en gp gc cas yo sns isnk vdd 0 startup
-XWIRE vdd 0 gp gc cas a b yo isnk ibias sns vref velin_wires
+XSRV db vref caso free ibias vdd 0 servo
+XSU en gp gc cas free yo sns isnk vdd 0 startup
+XWIRE vdd 0 gp gc cas a b yo isnk ibias sns free vref velin_wires
 
 * PROBES
 Vprobe_gp gpo gp dc 0 ac 1

@@ -1,5 +1,5 @@
 * servo: holds the core units' drains at VREF through the cascode gate CAS
-.subckt servo SENSE REF CAS IBIAS VDD VSS
+.subckt servo SENSE REF CAS FREE IBIAS VDD VSS
 
 * BIAS
 XMT TAIL IBIAS VSS VSS sg13_lv_nmos w=1u l=8u ng=1
@@ -25,6 +25,12 @@ XM4 OUT1 N1 VDD VDD sg13_lv_pmos w=8u l=2u ng=1
 XM6_1 CAS OUT1 VDD VDD sg13_lv_pmos w=8u l=2u ng=1
 XM6_2 CAS OUT1 VDD VDD sg13_lv_pmos w=8u l=2u ng=1
 XM7 CAS IBIAS VSS VSS sg13_lv_nmos w=1u l=8u ng=1
+
+* HOLD
+* While the start-up forces CAS (FREE low), OUT1 is held at VDD. Unheld,
+* OUT1 follows CAS down through the compensation capacitor, and on release
+* the second stage throws CAS up and starves the core units.
+XMH OUT1 FREE VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
 
 * COMPENSATION
 XCC CAS CZ cap_cmim w=36u l=36u

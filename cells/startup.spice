@@ -1,5 +1,5 @@
 * startup: GP injector released by the PTAT share of the sense current
-.subckt startup EN GP GC CAS Y SNS ISNK VDD VSS
+.subckt startup EN GP GC CAS FREE Y SNS ISNK VDD VSS
 
 * EN INVERTER
 XIP ENB EN VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
@@ -21,13 +21,12 @@ XSS SNS ISNK VSS VSS sg13_lv_nmos w=2u l=64u ng=1
 XSD SNS SNS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 
 * COMPARATOR
-* The stacked pull-up sources about a quarter of I_P, which sets the
-* release point. The pull-down is limited to a few I_C by a sink copy, and
-* with the capacitor the injector fades out over a few microseconds, so the
-* amplifier takes GP over without overshooting into cut-off. The limit also
-* holds the injector on until the CTAT side carries current.
-XSM KICK SNS KS VSS sg13_lv_nmos w=1u l=4u ng=1
-XSL KS ISNK VSS VSS sg13_lv_nmos w=8u l=64u ng=1
+* XSM copies the sense diode's current, so KICK falls as soon as the core
+* carries I_P. The stacked pull-up sources about a quarter of I_P, which
+* sets the release point. With the capacitor the injector fades out over a
+* few microseconds, so the amplifier takes GP over without overshooting
+* into cut-off.
+XSM KICK SNS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XKU_1 KU_1 ENB VDD VDD sg13_lv_pmos w=0.3u l=30u ng=1
 XKU_2 KU_2 ENB KU_1 VDD sg13_lv_pmos w=0.3u l=30u ng=1
 XKU_3 KICK ENB KU_2 VDD sg13_lv_pmos w=0.3u l=30u ng=1
@@ -58,5 +57,14 @@ XRD RG ENB VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 * restart and skew benches stopped with a timestep too small in an
 * extracted npn13G2 while CAS was held at VDD.
 XRC CAS RG VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
+
+* SERVO HOLD
+* FREE goes low while the injector or the railed-GP watch pulls CAS down,
+* so the servo stops fighting the pull-down and keeps no charge from it.
+* The pull-up is weak, so a KICK near the injector's threshold wins.
+XFU_1 FU_1 VSS VDD VDD sg13_lv_pmos w=0.3u l=30u ng=1
+XFU_2 FREE VSS FU_1 VDD sg13_lv_pmos w=0.3u l=30u ng=1
+XFK FREE KICK VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XFR FREE RG VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 
 .ends startup

@@ -94,17 +94,25 @@ def test_parameter_seconds_unset(monkeypatch):
 # The fixture's copies: the slow 0.75 V copy peaks 8 % over 0.75 V during the
 # ramp and returns from its sag to 0.5 V within 19.4 us, the slow 0.45 V copy
 # falls from 0.5 V and enters its band 41 us after the ramp, and the fast
-# copies peak at 20 and 40 %.
+# copies peak at 20 and 40 %. After the 50 us EN low the fast 0.75 V copy
+# peaks at 10 % and settles in 38 us, after the 1 ms EN low the fast 0.45 V
+# copy peaks at 50 % and settles in 39.6 us.
 RAMP_FIGURES = {"ramp_settle_075_us": 0.0, "ramp_settle_045_us": 41.0, "sag_settle_075_us": 19.4,
                 "peak_slow_075_pct": 8.0, "peak_slow_045_pct": 100 / 9, "peak_fast_075_pct": 20.0,
-                "peak_fast_045_pct": 40.0, "ramp_settle_us": 41.0, "sag_settle_us": 19.4, "overshoot_pct": 40.0}
+                "peak_fast_045_pct": 40.0, "peak_en50_075_pct": 10.0, "peak_en50_045_pct": 0.0,
+                "peak_en200_075_pct": 0.0, "peak_en1000_045_pct": 50.0, "ramp_settle_us": 41.0,
+                "sag_settle_us": 19.4, "restart_settle_us": 39.6, "overshoot_pct": 50.0}
+
+
+def run_post(bench, raw, tmp_path, monkeypatch):
+    shutil.copy(raw, tmp_path / f"{bench}.raw")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    return post.main(["post", bench])
 
 
 def run_ramp_post(raw, tmp_path, monkeypatch):
-    shutil.copy(raw, tmp_path / "ramp.raw")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    return post.main(["post", "ramp"])
+    return run_post("ramp", raw, tmp_path, monkeypatch)
 
 
 def test_ramp_post_known_answer(raw_dir, tmp_path, monkeypatch, capsys):
@@ -119,6 +127,11 @@ def test_ramp_post_refuses_a_copy_left_near_vdd(raw_dir, tmp_path, monkeypatch, 
     assert "VREF 1.1900 V is outside" in capsys.readouterr().err
 
 
+def test_ramp_post_refuses_a_restart_to_another_point(raw_dir, tmp_path, monkeypatch, capsys):
+    assert run_ramp_post(raw_dir / "ramp_restart_off.raw", tmp_path, monkeypatch) == 1
+    assert "045: VREF 0.4590 V after the en200 restart differs" in capsys.readouterr().err
+
+
 def test_same_point_after_a_sag():
     before = {"final_075_v": 0.7500, "final_045_v": 0.4500}
     post.same_point(before, {"final_075_v": 0.7507, "final_045_v": 0.4496}, "after the sag")
@@ -126,3 +139,16 @@ def test_same_point_after_a_sag():
         post.same_point(before, {"final_075_v": 0.7500, "final_045_v": 0.4510}, "after the sag")
     with pytest.raises(post.NotStarted, match="075"):
         post.same_point({"final_075_v": 0.7508, "final_045_v": 0.45}, before, "after the sag")
+
+
+def test_isnk_gate_post_known_answer(raw_dir, tmp_path, monkeypatch, capsys):
+    assert run_post("isnk_gate", raw_dir / "isnk_gate.raw", tmp_path, monkeypatch) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    expected = {"gate_na": 1.0, "limiter_na": 3.0, "sink_ua": 0.5, "gate_ppm": 2000.0}
+    for name, value in expected.items():
+        assert float(printed[name]) == pytest.approx(value, rel=1e-3), name
+
+
+def test_isnk_gate_post_fails_without_the_sink_current(raw_dir, tmp_path, monkeypatch, capsys):
+    assert run_post("isnk_gate", raw_dir / "isnk_gate_short.raw", tmp_path, monkeypatch) == 1
+    assert "i(elimiter)" in capsys.readouterr().err

@@ -154,9 +154,9 @@ RRSEL rsel_drive rsel 1k
 * TOP LEVEL
 XCORE vdd_ota 0 gp gc a b y y isnk ibias vref rsel velin_core
 {mirror_instance(ports, MIRROR_GROUPS)}
-XSRV db vref cas ibias vdd_servo 0 servo
-XSU en gp gc cas y sns isnk vdd_startup 0 startup
-XWIRE vdd_wires 0 gp gc cas a b y isnk ibias sns vref velin_wires
+XSRV db vref cas free ibias vdd_servo 0 servo
+XSU en gp gc cas free y sns isnk vdd_startup 0 startup
+XWIRE vdd_wires 0 gp gc cas a b y isnk ibias sns free vref velin_wires
 
 * LOAD
 CLOAD vref 0 10p

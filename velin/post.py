@@ -276,27 +276,37 @@ def worst(figures, name):
 
 
 # Slow ramp ends at 1 ms and settles to 1.3 ms; the sag then starts and is
-# back at 2.5 ms.
+# back at 2.5 ms. The fast copies start by 300 us, and EN then restarts them
+# after 50 us, 200 us and 1 ms low, each until EN next falls.
 RAMP_END, RAMP_WINDOW_END = 1e-3, 1.3e-3
 SAG_END = 2.5e-3
+FAST_WINDOW_END = 300e-6
+EN_RESTARTS = (("en50", 350e-6, 700e-6), ("en200", 900e-6, 1.3e-3), ("en1000", 2.3e-3, None))
 
 
 def ramp():
     plot, t = tran(run_file("ramp.raw"))
     temp = corner_temp()
     slow = recovery(plot, t, "slow", RAMP_END, RAMP_WINDOW_END, temp)
-    fast = recovery(plot, t, "fast", 0.0, t[-1], temp)
+    fast = recovery(plot, t, "fast", 0.0, FAST_WINDOW_END, temp)
     sag = recovery(plot, t, "slow", SAG_END, t[-1], temp, peak_from=RAMP_WINDOW_END)
     same_point(slow, sag, "after the sag")
+    restarts = {}
+    for event, start, stop in EN_RESTARTS:
+        restarts[event] = recovery(plot, t, "fast", start, stop or t[-1], temp, peak_from=start)
+        same_point(fast, restarts[event], f"after the {event} restart")
     for label, _, _ in RANGES:
         figure(f"ramp_settle_{label}_us", slow[f"settle_{label}_us"])
         figure(f"sag_settle_{label}_us", sag[f"settle_{label}_us"])
         figure(f"peak_slow_{label}_pct", slow[f"peak_{label}_pct"])
         figure(f"peak_fast_{label}_pct", fast[f"peak_{label}_pct"])
         figure(f"peak_sag_{label}_pct", sag[f"peak_{label}_pct"])
+        for event, figures in restarts.items():
+            figure(f"peak_{event}_{label}_pct", figures[f"peak_{label}_pct"])
     figure("ramp_settle_us", worst(slow, "settle"))
     figure("sag_settle_us", worst(sag, "settle"))
-    figure("overshoot_pct", max(worst(slow, "peak"), worst(fast, "peak")))
+    figure("restart_settle_us", max(worst(figures, "settle") for figures in restarts.values()))
+    figure("overshoot_pct", max(worst(figures, "peak") for figures in (slow, fast, *restarts.values())))
 
 
 def ramps():
@@ -323,6 +333,25 @@ def sags():
         figure(name, value)
     figure("settle_us", worst(figures, "settle"))
     figure("peak_pct", worst(figures, "peak"))
+
+
+def isnk_gate():
+    """Gate current that the NMOS gates on ISNK draw from the sink diode
+    line, from replicas at the started point, against the sink current."""
+    plot, t = tran(run_file("isnk_gate.raw"))
+    vref = plot.vector("v(vref)").real
+    stop = t[-1]
+    check_started("end of run", value_at(t, r1_drop_of(plot, "xdut."), stop), value_at(t, vref, stop),
+                  corner_temp(), WINDOW_075)
+    # A source that delivers current reads negative.
+    gate, limiter, sink = (-mean_between(t, plot.vector(f"i({name})").real, stop - 5e-6, stop)
+                           for name in ("egate", "elimiter", "edrain_d"))
+    if not sink > 0:
+        raise ValueError(f"sink current {sink:g} A is not positive")
+    figure("gate_na", gate * 1e9)
+    figure("limiter_na", limiter * 1e9)
+    figure("sink_ua", sink * 1e6)
+    figure("gate_ppm", gate / sink * 1e6)
 
 
 SUFFIXES = {"m": 1e-3, "u": 1e-6, "n": 1e-9}
@@ -422,7 +451,7 @@ def idd_vdd():
 
 
 BENCHES = {function.__name__: function for function in (startup, line, tc, rsel, restart, skew, ramp, ramps, sags,
-                                                          tc_parts, vref_parts, powerdown, idd_vdd)}
+                                                          tc_parts, vref_parts, isnk_gate, powerdown, idd_vdd)}
 
 
 def dispatch(module, benches, argv):

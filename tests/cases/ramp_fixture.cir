@@ -1,8 +1,8 @@
-* ramp bench fixture: four VREF copies with known peaks and settling
+* ramp bench fixture: four VREF copies with known peaks and settling, EN restarts on the fast ones
 VSL vref_slow_low 0 pwl(0 0 0.9m 0.81 1m 0.75 1.3m 0.75 2m 0.5 2.5m 0.5 2.52m 0.75 2.8m 0.75)
 VSH vref_slow_high 0 pwl(0 0 0.95m 0.5 1.05m 0.45 2.8m 0.45)
-VFL vref_fast_low 0 pwl(0 0 20u 0.9 40u 0.75 2.8m 0.75)
-VFH vref_fast_high 0 pwl(0 0 20u 0.63 40u 0.45 2.8m 0.45)
+VFL vref_fast_low 0 pwl(0 0 20u 0.9 40u 0.75 300u 0.75 301u 0 350u 0 370u 0.825 390u 0.75 2.8m 0.75)
+VFH vref_fast_high 0 pwl(0 0 20u 0.63 40u 0.45 2.3m 0.45 2.32m 0.675 2.34m 0.45 2.8m 0.45)
 VBSL xslow_low.b 0 0.6538
 VCSL xslow_low.xcore.xptat.c 0 0.6
 VBSH xslow_high.b 0 0.6538
