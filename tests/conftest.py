@@ -20,7 +20,7 @@ DECKS = {
     "ramp_fixture.cir": ["ramp.raw"],
     "ramp_railed.cir": ["ramp_railed.raw"],
     "ramp_restart_off.cir": ["ramp_restart_off.raw"],
-    "isnk_gate_fixture.cir": ["isnk_gate.raw", "isnk_gate_short.raw"],
+    "settled_fixture.cir": ["settled.raw", "settled_short.raw"],
 }
 
 _ERROR_LINE = re.compile(r"^\s*error\b", re.IGNORECASE | re.MULTILINE)

@@ -141,14 +141,15 @@ def test_same_point_after_a_sag():
         post.same_point({"final_075_v": 0.7508, "final_045_v": 0.45}, before, "after the sag")
 
 
-def test_isnk_gate_post_known_answer(raw_dir, tmp_path, monkeypatch, capsys):
-    assert run_post("isnk_gate", raw_dir / "isnk_gate.raw", tmp_path, monkeypatch) == 0
+def test_settled_post_known_answer(raw_dir, tmp_path, monkeypatch, capsys):
+    assert run_post("settled", raw_dir / "settled.raw", tmp_path, monkeypatch) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    expected = {"gate_na": 1.0, "limiter_na": 3.0, "sink_ua": 0.5, "gate_ppm": 2000.0}
+    expected = {"gate_na": 1.0, "limiter_na": 3.0, "sink_ua": 0.5, "gate_ppm": 2000.0, "kick_mv": 20.0,
+                "free_drop_mv": 5.0}
     for name, value in expected.items():
         assert float(printed[name]) == pytest.approx(value, rel=1e-3), name
 
 
-def test_isnk_gate_post_fails_without_the_sink_current(raw_dir, tmp_path, monkeypatch, capsys):
-    assert run_post("isnk_gate", raw_dir / "isnk_gate_short.raw", tmp_path, monkeypatch) == 1
+def test_settled_post_fails_without_the_sink_current(raw_dir, tmp_path, monkeypatch, capsys):
+    assert run_post("settled", raw_dir / "settled_short.raw", tmp_path, monkeypatch) == 1
     assert "i(elimiter)" in capsys.readouterr().err

@@ -335,23 +335,29 @@ def sags():
     figure("peak_pct", worst(figures, "peak"))
 
 
-def isnk_gate():
-    """Gate current that the NMOS gates on ISNK draw from the sink diode
-    line, from replicas at the started point, against the sink current."""
-    plot, t = tran(run_file("isnk_gate.raw"))
+def settled():
+    """The started point: the gate current that the NMOS gates on ISNK draw
+    from the sink diode line, from replicas, against the sink current, and
+    the start-up's KICK and FREE, which must sit at their idle rails."""
+    plot, t = tran(run_file("settled.raw"))
     vref = plot.vector("v(vref)").real
     stop = t[-1]
     check_started("end of run", value_at(t, r1_drop_of(plot, "xdut."), stop), value_at(t, vref, stop),
                   corner_temp(), WINDOW_075)
+
+    def final(name):
+        return mean_between(t, plot.vector(name).real, stop - 5e-6, stop)
+
     # A source that delivers current reads negative.
-    gate, limiter, sink = (-mean_between(t, plot.vector(f"i({name})").real, stop - 5e-6, stop)
-                           for name in ("egate", "elimiter", "edrain_d"))
+    gate, limiter, sink = (-final(f"i({name})") for name in ("egate", "elimiter", "edrain_d"))
     if not sink > 0:
         raise ValueError(f"sink current {sink:g} A is not positive")
     figure("gate_na", gate * 1e9)
     figure("limiter_na", limiter * 1e9)
     figure("sink_ua", sink * 1e6)
     figure("gate_ppm", gate / sink * 1e6)
+    figure("kick_mv", final("v(xdut.xsu.kick)") * 1e3)
+    figure("free_drop_mv", (final("v(vdd)") - final("v(xdut.free)")) * 1e3)
 
 
 SUFFIXES = {"m": 1e-3, "u": 1e-6, "n": 1e-9}
@@ -451,7 +457,7 @@ def idd_vdd():
 
 
 BENCHES = {function.__name__: function for function in (startup, line, tc, rsel, restart, skew, ramp, ramps, sags,
-                                                          tc_parts, vref_parts, isnk_gate, powerdown, idd_vdd)}
+                                                          tc_parts, vref_parts, settled, powerdown, idd_vdd)}
 
 
 def dispatch(module, benches, argv):

@@ -1,17 +1,0 @@
-* isnk_gate bench fixture: 1 nA of gate current, 3 nA of former limiter, 0.5 uA of sink
-VVREF vref 0 0.75
-VB xdut.b 0 0.6538
-VC xdut.xcore.xptat.c 0 0.6
-EGATE gate 0 vref 0 1
-RGATE gate 0 750meg
-ELIMITER limiter 0 vref 0 1
-RLIMITER limiter 0 250meg
-EDRAIN_D drain_d 0 vref 0 1
-RDRAIN_D drain_d 0 1.5meg
-.control
-set num_threads=1
-tran 1u 150u
-write isnk_gate.raw v(vref) v(xdut.b) v(xdut.xcore.xptat.c) i(egate) i(elimiter) i(edrain_d)
-write isnk_gate_short.raw v(vref) v(xdut.b) v(xdut.xcore.xptat.c) i(egate)
-.endc
-.end
