@@ -133,4 +133,5 @@ datasheet: setup gds
 	$(call datasheet_run,noise,$(DATASHEET_CONFIG) noise)
 	$(call datasheet_run,powerdown,$(DATASHEET_CONFIG) powerdown)
 	$(call datasheet_run,idd_vdd,$(DATASHEET_CONFIG) idd_vdd --corner tt)
+	$(call datasheet_run,load,$(DATASHEET_CONFIG) load)
 	$(PYTHON) -m velin.datasheet $(DATASHEET)

@@ -21,6 +21,7 @@ DECKS = {
     "ramp_railed.cir": ["ramp_railed.raw"],
     "ramp_restart_off.cir": ["ramp_restart_off.raw"],
     "settled_fixture.cir": ["settled.raw", "settled_short.raw"],
+    "load_fixture.cir": ["load.raw", "load_railed.raw"],
 }
 
 _ERROR_LINE = re.compile(r"^\s*error\b", re.IGNORECASE | re.MULTILINE)

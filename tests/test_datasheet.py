@@ -43,6 +43,7 @@ def test_corner_without_figures_or_error_fails(tmp_path):
 
 @pytest.mark.parametrize("name, unit", [("noise_075_1hz_uv", "uV/√Hz"), ("noise_075_band_uv", "uV rms"),
                                         ("line_075_mv_per_v", "mV/V"), ("idd_pd_075_na", "nA"),
-                                        ("vref_045_1v08_v", "V"), ("rppd_thermal_ratio", "")])
+                                        ("vref_045_1v08_v", "V"), ("rout_1meg_075_kohm", "kΩ"),
+                                        ("vref_075_500k_v", "V"), ("rppd_thermal_ratio", "")])
 def test_units_from_names(name, unit):
     assert datasheet.unit_of(name) == unit

@@ -153,3 +153,46 @@ def test_settled_post_known_answer(raw_dir, tmp_path, monkeypatch, capsys):
 def test_settled_post_fails_without_the_sink_current(raw_dir, tmp_path, monkeypatch, capsys):
     assert run_post("settled", raw_dir / "settled_short.raw", tmp_path, monkeypatch) == 1
     assert "i(elimiter)" in capsys.readouterr().err
+
+
+# The fixture's copies are a Norton source of 5 uA behind 180 kOhm in the
+# 0.75 V range and behind 100 kOhm in the 0.45 V range.
+LOAD_FIGURES = {"vref_075_cap_v": 0.9, "vref_075_500k_v": 0.66176, "vref_075_1000k_v": 0.76271,
+                "rout_075_kohm": 180.0, "rout_1meg_075_kohm": 152.54, "vref_045_cap_v": 0.5,
+                "vref_045_1100k_v": 0.45833, "rout_045_kohm": 100.0, "rout_1meg_045_kohm": 90.909}
+
+
+def run_load_post(raw, tmp_path, monkeypatch):
+    return run_post("load", raw, tmp_path, monkeypatch)
+
+
+def test_load_post_known_answer(raw_dir, tmp_path, monkeypatch, capsys):
+    assert run_load_post(raw_dir / "load.raw", tmp_path, monkeypatch) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert len(printed) == 14
+    for name, value in LOAD_FIGURES.items():
+        assert float(printed[name]) == pytest.approx(value, rel=1e-4), name
+
+
+def test_load_post_refuses_a_railed_copy(raw_dir, tmp_path, monkeypatch, capsys):
+    assert run_load_post(raw_dir / "load_railed.raw", tmp_path, monkeypatch) == 1
+    assert "075, load cap: VREF 1.1900 V is outside" in capsys.readouterr().err
+
+
+def test_load_post_refuses_a_truncated_file(raw_dir, tmp_path, monkeypatch, capsys):
+    blob = (raw_dir / "load.raw").read_bytes()
+    (tmp_path / "short.raw").write_bytes(blob[: len(blob) // 2])
+    assert run_load_post(tmp_path / "short.raw", tmp_path, monkeypatch) == 1
+    assert "truncated" in capsys.readouterr().err
+
+
+def test_norton_refuses_swapped_loads():
+    assert post.norton(900e3, 0.75, 1.1e6, 0.7734375) == pytest.approx(180e3, rel=1e-5)
+    with pytest.raises(ValueError, match="do not rise with the load"):
+        post.norton(1.1e6, 0.75, 900e3, 0.7734375)
+
+
+def test_load_band_of_the_specified_load_is_the_started_band():
+    assert post.load_band("075", 1e6, 1.2) == pytest.approx(post.STARTED_075)
+    low, high = post.load_band("075", None, 1.08)
+    assert low > post.STARTED_075[0] and high == pytest.approx(1.03)

@@ -34,12 +34,13 @@ RUNS = {
     "noise": (("noise",), ALL_CORNERS),
     "powerdown": (("powerdown",), ALL_CORNERS),
     "idd_vdd": (("idd_vdd",), ("tt",)),
+    "load": (("load",), ALL_CORNERS),
 }
 SAMPLES = 30
 
 UNITS = (("_mv_per_v", "mV/V"), ("hz_uv", "uV/√Hz"), ("band_uv", "uV rms"), ("_ppm", "ppm/°C"), ("_db", "dB"),
          ("_deg", "°"), ("_us", "us"), ("_ms", "ms"), ("_ua", "uA"), ("_na", "nA"), ("_mv", "mV"), ("_pct", "%"),
-         ("_khz", "kHz"), ("_hz", "Hz"), ("_v", "V"))
+         ("_khz", "kHz"), ("_hz", "Hz"), ("_kohm", "kΩ"), ("_v", "V"))
 
 _FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 

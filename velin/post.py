@@ -456,8 +456,71 @@ def idd_vdd():
         figure(f"lowest_vdd_{label}_v", lowest)
 
 
+# Copies of the load bench by name, with their load resistance; None is
+# 10 pF only
+LOADS = (("cap", None), ("500k", 500e3), ("900k", 900e3), ("1000k", 1e6), ("1100k", 1.1e6))
+SPEC_LOAD = 1e6
+STRING_OHMS = {"075": 180e3, "045": 99e3}  # R_s, VREF to VSS, nominal sheet
+RAIL_MARGIN = 0.05
+
+
+def parallel(first, second):
+    if second is None:
+        return first
+    return first * second / (first + second)
+
+
+def load_band(label, load, vdd):
+    """The started band of a copy with this load. VREF follows the load as
+    the string does, up to 0.95 V with 10 pF only and down to 0.58 V with
+    500 kOhm in the 0.75 V range, so the AC benches' band is scaled by
+    R_s || R_L over R_s || 1 MOhm. Its top stays 50 mV under VDD, because
+    the railed state holds VREF a few millivolts under VDD and the scaled
+    band of the unloaded copy would take it in."""
+    string = STRING_OHMS[label]
+    scale = parallel(string, load) / parallel(string, SPEC_LOAD)
+    low, high = STARTED[label]
+    return low * scale, min(high * scale, vdd - RAIL_MARGIN)
+
+
+def norton(low_load, low_vref, high_load, high_vref):
+    """Output resistance of the cell from VREF at two loads, by
+    VREF = I_N (R_o || R_L), in which 1/VREF is linear in 1/R_L."""
+    slope = (1 / low_vref - 1 / high_vref) / (1 / low_load - 1 / high_load)
+    if slope <= 0:
+        raise ValueError(f"VREF {low_vref:.4f} V at {low_load:g} Ohm and {high_vref:.4f} V at {high_load:g} Ohm "
+                         "do not rise with the load")
+    conductance = 1 / (slope * low_vref) - 1 / low_load
+    if conductance <= 0:
+        raise ValueError(f"VREF {low_vref:.4f} V at {low_load:g} Ohm and {high_vref:.4f} V at {high_load:g} Ohm "
+                         "give no finite output resistance")
+    return 1 / conductance
+
+
+def load():
+    plot, t = tran(run_file("load.raw"))
+    temp = corner_temp()
+    vdd = value_at(t, plot.vector("v(sup)").real, t[-1])
+    settled = {}
+    for copy, resistance in LOADS:
+        for label, vector, prefix in range_copies(copy):
+            vref = plot.vector(vector).real
+            check_started(f"{label}, load {copy}", r1_drop_of(plot, prefix)[-1], vref[-1], temp,
+                          load_band(label, resistance, vdd))
+            measure.settle_time(t, vref, 1e-4)
+            settled[label, copy] = mean_between(t, vref, t[-1] - 5e-6, t[-1])
+
+    for label, _, _ in RANGES:
+        for copy, _ in LOADS:
+            figure(f"vref_{label}_{copy}_v", settled[label, copy])
+        # Norton model from the two loads around 1 MOhm, not a current step
+        output = norton(900e3, settled[label, "900k"], 1.1e6, settled[label, "1100k"])
+        figure(f"rout_{label}_kohm", output / 1e3)
+        figure(f"rout_1meg_{label}_kohm", parallel(output, SPEC_LOAD) / 1e3)
+
+
 BENCHES = {function.__name__: function for function in (startup, line, tc, rsel, restart, skew, ramp, ramps, sags,
-                                                          tc_parts, vref_parts, settled, powerdown, idd_vdd)}
+                                                          tc_parts, vref_parts, settled, powerdown, idd_vdd, load)}
 
 
 def dispatch(module, benches, argv):
