@@ -353,6 +353,158 @@ the amplifier loop's margin over 10 parts reads 64.3 to 65.4° and 60.3 to
 61.0° there (``signoff sim signoff/velin_crossings.toml stb --samples 10``
 on the cells of commit 40cb116).
 
+Output load
+-----------
+
+VREF is the summed current of the five output units into the string
+(R_s, about 180 kΩ in the 0.75 V range and 99 kΩ in the 0.45 V range) in
+parallel with the load. The output units act as a current source, so the
+cell is a Norton source whose output resistance is that of the string, and
+VREF follows the load resistance.
+
+Every row of the specification is judged with 10 pF and 1 MΩ at VREF. The
+reference buffer's input must keep the load within the tolerance that the
+table below shows.
+
+The load bench (``benches/load.sp``) places one velin_ref per load and
+range, starts every copy from the 10 us supply ramp and reads VREF at the
+end of 300 us. We ran ``signoff sim sweeps/velin_datasheet.toml load
+--corner C --out build/runs/load_C`` for each of the five corners at
+commit 155fac9. velin_core is the extracted core at every corner, the
+crossings included, and the mirror, servo and start-up are schematics.
+The output resistance R_o is derived from VREF at 900 kΩ and 1.1 MΩ by the
+Norton model, VREF = I_N (R_o ∥ R_L). The same model predicts VREF with
+10 pF only and with 500 kΩ within 0.7 mV at every corner. With 1 MΩ the
+copies give the VREF of the CI run at tt, slow_cold and fast_hot. At the
+crossings they read up to 0.6 mV above it, because CI runs the crossings
+on the schematic. The same run at tt with ``--schematic`` reads about
+0.5 mV lower at every load (0.7373 V at 900 kΩ) and gives the same R_o.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - 10 pF only
+     - 10 pF, 500 kΩ
+     - 10 pF, 900 kΩ
+     - 10 pF, 1 MΩ
+     - 10 pF, 1.1 MΩ
+     - R_o
+     - R_o ∥ 1 MΩ
+   * - tt
+     - 0.75 V
+     - 0.8846 V
+     - 0.6513 V
+     - 0.7378 V
+     - 0.7502 V
+     - 0.7607 V
+     - 179.0 kΩ
+     - 151.8 kΩ
+   * - tt
+     - 0.45 V
+     - 0.4938 V
+     - 0.4122 V
+     - 0.4448 V
+     - 0.4493 V
+     - 0.4530 V
+     - 99.0 kΩ
+     - 90.1 kΩ
+   * - slow_cold
+     - 0.75 V
+     - 0.9458 V
+     - 0.6800 V
+     - 0.7770 V
+     - 0.7911 V
+     - 0.8031 V
+     - 195.5 kΩ
+     - 163.5 kΩ
+   * - slow_cold
+     - 0.45 V
+     - 0.5285 V
+     - 0.4350 V
+     - 0.4722 V
+     - 0.4773 V
+     - 0.4815 V
+     - 107.5 kΩ
+     - 97.1 kΩ
+   * - fast_hot
+     - 0.75 V
+     - 0.8200 V
+     - 0.6185 V
+     - 0.6944 V
+     - 0.7052 V
+     - 0.7143 V
+     - 162.9 kΩ
+     - 140.1 kΩ
+   * - fast_hot
+     - 0.45 V
+     - 0.4587 V
+     - 0.3884 V
+     - 0.4168 V
+     - 0.4206 V
+     - 0.4238 V
+     - 90.5 kΩ
+     - 83.0 kΩ
+   * - ff_res_wcs
+     - 0.75 V
+     - 0.8036 V
+     - 0.5770 V
+     - 0.6594 V
+     - 0.6715 V
+     - 0.6817 V
+     - 196.8 kΩ
+     - 164.4 kΩ
+   * - ff_res_wcs
+     - 0.45 V
+     - 0.4491 V
+     - 0.3688 V
+     - 0.4007 V
+     - 0.4050 V
+     - 0.4087 V
+     - 108.8 kΩ
+     - 98.1 kΩ
+   * - ss_res_bcs_hot
+     - 0.75 V
+     - 0.9712 V
+     - 0.7319 V
+     - 0.8216 V
+     - 0.8344 V
+     - 0.8452 V
+     - 163.0 kΩ
+     - 140.2 kΩ
+   * - ss_res_bcs_hot
+     - 0.45 V
+     - 0.5436 V
+     - 0.4603 V
+     - 0.4940 V
+     - 0.4985 V
+     - 0.5023 V
+     - 90.4 kΩ
+     - 82.9 kΩ
+
+- R_o is 163 to 197 kΩ in the 0.75 V range and 90 to 109 kΩ in the
+  0.45 V range, and 140 to 164 kΩ and 83 to 98 kΩ with the 1 MΩ load.
+- A change of 1 % in the load resistance moves VREF by 0.14 to 0.16 % in
+  the 0.75 V range and by 0.08 to 0.10 % in the 0.45 V range.
+- A tolerance of ±10 % on the 1 MΩ load is too wide. At tt it moves VREF
+  by -1.7 and +1.4 % in the 0.75 V range, outside the window of ±1 %, and
+  the crossings reach 0.6594 V (ff_res_wcs, 900 kΩ) and 0.8452 V
+  (ss_res_bcs_hot, 1.1 MΩ), outside 0.66 to 0.84 V.
+- From the Norton model of each corner, the nominal part stays inside the
+  specification's windows in the 0.75 V range only for a load between
+  936 kΩ (the window at tt) and 1.05 MΩ (0.84 V at ss_res_bcs_hot), about
+  -6 to +5 %, with no margin left for mismatch. The 0.45 V range allows
+  914 kΩ to 1.15 MΩ, both set by the window at tt.
+- An input with no DC path (10 pF only) raises VREF by 16 to 20 % in the
+  0.75 V range and by 9 to 11 % in the 0.45 V range, to 0.9712 V at
+  ss_res_bcs_hot. A buffer with a gate input therefore needs a 1 MΩ
+  resistor to VSS beside it, held to the tolerance above.
+
+``make datasheet`` now runs the same bench at every corner. It was not
+rerun for this section, so ``doc/datasheet/figures.md`` does not hold
+these figures yet.
+
 Curves
 ------
 

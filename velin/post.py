@@ -472,7 +472,7 @@ def parallel(first, second):
 
 def load_band(label, load, vdd):
     """The started band of a copy with this load. VREF follows the load as
-    the string does, up to 0.95 V with 10 pF only and down to 0.58 V with
+    the string does, up to 0.97 V with 10 pF only and down to 0.58 V with
     500 kOhm in the 0.75 V range, so the AC benches' band is scaled by
     R_s || R_L over R_s || 1 MOhm. Its top stays 50 mV under VDD, because
     the railed state holds VREF a few millivolts under VDD and the scaled

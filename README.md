@@ -76,7 +76,7 @@ Two crossings of the ranges run in CI as their own configuration (schematic thro
 
 All four planted faults are caught: the 1:7 Q2 array by vref_tt (0.72283 V) and by the model's VREF (0.72284 V), the Miller capacitor at a tenth by pm (-33.1° to -13.7°), and a shorted R1 unit in the drawn core by the core's resistor-ratio row. velin_core ends SIGNOFF PASS. velin and velin_crossings end SIGNOFF OPEN, with the start-up overshoot as their only failing row, and it stands in `signoff/pending` with the RSEL stretch row. CI prints that list at its end.
 
-The datasheet (`doc/datasheet.rst`) adds the curves, the noise, the power-down current, the supply current against VDD and the per-part figures over mismatch samples.
+The datasheet (`doc/datasheet.rst`) adds the curves, the noise, the power-down current, the supply current against VDD, VREF against the load and the per-part figures over mismatch samples.
 
 ## Ports
 
@@ -118,7 +118,7 @@ make check    # the same set-up, then the tests, the rule script, the model's bu
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per block, velin_core and velin_ref |
 | layout/ | the KLayout script that draws velin_core, and our own check of two kit rules (LU.b and wide-line spacing) |
-| benches/ | ngspice testbenches: startup, line, tc, psrr, stb, model, rsel, restart, skew, ramp (slow ramp, sag and fast ramp), core for the drawn core alone, powerdown and idd_vdd for the datasheet, and ramps, sags and vref for the sweeps |
+| benches/ | ngspice testbenches: startup, line, tc, psrr, stb, model, rsel, restart, skew, ramp (slow ramp, sag and fast ramp), core for the drawn core alone, powerdown, idd_vdd and load for the datasheet, and ramps, sags and vref for the sweeps |
 | model/ | Verilog-A model of velin_ref, compiled by `make osdi` |
 | velin/ | raw-file reading, measurements, the post scripts of the benches, the hinted AC runs of psrr and stb, the model bench, the datasheet's noise runs and plots, and the tables of figures over mismatch samples |
 | sweeps/ | configurations of the runs outside CI |
