@@ -52,7 +52,7 @@ save v(vref_slow_low) v(xslow_low.b) v(xslow_low.xcore.xptat.c) v(xslow_low.xcor
 save v(vref_slow_high) v(xslow_high.b) v(xslow_high.xcore.xptat.c) v(xslow_high.xcore.xptat_c)
 save v(vref_fast_low) v(xfast_low.b) v(xfast_low.xcore.xptat.c) v(xfast_low.xcore.xptat_c)
 save v(vref_fast_high) v(xfast_high.b) v(xfast_high.xcore.xptat.c) v(xfast_high.xcore.xptat_c)
-tran 500n 2.8m 0 1u
+tran 200n 2.8m 0 0.2u
 write ramp.raw
 .endc
 .end

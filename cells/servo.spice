@@ -29,8 +29,9 @@ XM7 CAS IBIAS VSS VSS sg13_lv_nmos w=1u l=8u ng=1
 * HOLD
 * While the start-up forces CAS (FREE low), OUT1 is held at VDD. Unheld,
 * OUT1 follows CAS down through the compensation capacitor, and on release
-* the second stage throws CAS up and starves the core units.
-XMH OUT1 FREE VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
+* the second stage throws CAS up and starves the core units. Long, so that
+* it leaks little into OUT1 at ff and 85 C.
+XMH OUT1 FREE VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1
 
 * COMPENSATION
 XCC CAS CZ cap_cmim w=36u l=36u

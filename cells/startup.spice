@@ -21,11 +21,10 @@ XSS SNS ISNK VSS VSS sg13_lv_nmos w=2u l=64u ng=1
 XSD SNS SNS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 
 * COMPARATOR
-* XSM copies the sense diode's current, so KICK falls as soon as the core
-* carries I_P. The stacked pull-up sources about a quarter of I_P, which
-* sets the release point. With the capacitor the injector fades out over a
-* few microseconds, so the amplifier takes GP over without overshooting
-* into cut-off.
+* XSM copies the sense diode, so KICK falls as soon as the core carries
+* about a quarter of I_P, the stacked pull-up's current. With the
+* capacitor the injector fades out over a few microseconds, so the
+* amplifier takes GP over without overshooting into cut-off.
 XSM KICK SNS VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XKU_1 KU_1 ENB VDD VDD sg13_lv_pmos w=0.3u l=30u ng=1
 XKU_2 KU_2 ENB KU_1 VDD sg13_lv_pmos w=0.3u l=30u ng=1
@@ -61,10 +60,13 @@ XRC CAS RG VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
 * SERVO HOLD
 * FREE goes low while the injector or the railed-GP watch pulls CAS down,
 * so the servo stops fighting the pull-down and keeps no charge from it.
-* The pull-up is weak, so a KICK near the injector's threshold wins.
+* The pull-up is weak, so a KICK near the injector's threshold wins. XFK is
+* stacked and XFR long, because at ff and 85 C their leakage through the
+* weak pull-up took FREE 0.19 V under VDD.
 XFU_1 FU_1 VSS VDD VDD sg13_lv_pmos w=0.3u l=30u ng=1
 XFU_2 FREE VSS FU_1 VDD sg13_lv_pmos w=0.3u l=30u ng=1
-XFK FREE KICK VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
-XFR FREE RG VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+XFK_1 FREE KICK FK VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XFK_2 FK KICK VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XFR FREE RG VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
 
 .ends startup

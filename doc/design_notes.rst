@@ -1444,6 +1444,82 @@ switch that holds VREF low while the OTA's second stage is off, or a GP
 slew limit while KICK is high. Either changes the architecture and needs
 its own review.
 
+Start-up released by the sense current
+--------------------------------------
+
+A trace of the 10 us ramp at tt (architecture review, schematic) showed
+the injector still pulling GP 0.1 V below its settled value while B already
+sat 270 mV above A. The comparator's limiter XSL (8/64 um) had its gate on
+ISNK, which drives about 1000 um² of sink gates and is the last node of the
+cell to come up, so KICK could only fall once the CTAT side carried
+current. Mending it took four steps, each run on the ramp bench with its EN
+restarts (extracted core) unless stated.
+
+1. XSL is gone, and XSM, a 1/4 um copy of the sense diode, pulls KICK down
+   by itself. The injector now fades as soon as the sense unit carries
+   about a quarter of I_P, and ISNK lost 512 um² of NMOS gate. The 10 us
+   ramp no longer overshoots at tt (0.05 / 0.03 % in the 0.75 / 0.45 V
+   range, 50.5 / 113.0 % before), but every EN restart still peaked at 12
+   to 20 %, and the 20 us EN low of the restart bench at 16.8 % (0.0 %
+   before).
+2. Cause, traced with every node saved after a 200 us EN low in the
+   0.45 V range: EN low left CAS at VDD, and on EN high XKC pulled it to
+   0.5 V while the servo had no bias. The servo's OUT1 followed CAS down
+   through the compensation capacitor (1.19 to 0.64 V). When IBIAS arrived
+   the second stage was fully on, and when XKC and XRC let go it threw CAS
+   up to 0.78 V in 1 us. The cascodes starved the core units, the OTA
+   lowered GP by 8.5 mV to make up for them and the uncascoded output units
+   took VREF to 0.520 V (+15.6 %). With the limiter the hold had lasted
+   long enough for OUT1 to recover. Fix: a servo hold. In the start-up
+   block FREE is pulled up by two stacked 0.3/30 um PMOS and pulled down
+   from KICK and RG, and in the servo XMH holds OUT1 at VDD while FREE is
+   low, so the servo keeps no charge from a forced CAS. EN restarts then
+   peaked at 0.45 % at most at tt, slow_cold and fast_hot.
+3. At ff and 85 °C the leakage of the pull-downs through the weak pull-up
+   took FREE 0.19 V under VDD, XMH (then 1/0.5 um) leaked into OUT1 and
+   DB sat 54 mV under VREF, which undoes the cascode servo. XFK is now a
+   stacked pair, XFR is 0.5/4 um and XMH 0.5/4 um. DB then sits within
+   0.3 mV of VREF, as it does without XMH, and FREE 71 mV under VDD.
+4. One variant of step 3 (XMH as two stacked 1/0.5 um devices) stopped at
+   fast_hot after a plain 10 us ramp with VREF at 0.275 V: GP a third of
+   the way on, the ctat loop near leakage level (Y at 0.185 V, ISNK at
+   0.258 V), IBIAS at 0.137 V, B 27 mV under A and KICK at 33 mV, because
+   the sense unit carried more than the release current. The limiter on
+   ISNK had held the injector on in such a state. We tried three guards,
+   each on the ramp bench at tt and slow_cold:
+
+   - A CTAT condition on the release again, from GC instead of ISNK (XCR
+     1/8 um on GC into a 1/4 um diode, XSL 4/4 um in series with XSM). It
+     started the stuck variant, but the injector again outlived the PTAT
+     current, by the 2 us that the ctat loop takes to form: the 10 us ramp
+     peaked at 14.8 % and the EN restarts at 29 to 38 % at tt in the
+     0.45 V range.
+   - A CTAT kick: while ISNK was low, a 0.3/60 um NMOS follower from VDD
+     sourced about 0.1 uA into Y, which starts the ctat loop and the
+     OTA's bias. It started the stuck variant in 36 us, but it biased the
+     OTA within 2 us of EN, before KICK had pulled CAS down from VDD, and
+     the OTA lowered GP against the starved core units: 46 / 69 % after
+     the 50 us EN low at tt. With CAS pulled to VSS during power-down as
+     well, the EN restarts still peaked at 6.8 % at tt and 9.6 to 14.7 %
+     at slow_cold in the 0.45 V range, because the biased OTA then pulls
+     GP down by itself.
+   - The same kick enabled by a thirty-second of a GP unit, so that it
+     could only act once the units conduct. In the stuck state that
+     fraction carried too little to beat the ISNK copy, and the variant
+     stayed stuck.
+
+   None of the guards is in the cell. The landed sizes (XMH 0.5/4 um)
+   start at every corner and crossing. A transient of the landed cell at
+   fast_hot begun from the node voltages of the stuck state (``uic``)
+   reached its VREF within 60 us, but so did the stuck variant itself,
+   because the devices' internal nodes start from zero, so this shows only
+   that the state is not a strong attractor. It is a risk that the
+   limiter used to cover and that now rests on the runs of the ramp and
+   sag sweep and of the design review, which cover ramps, sags, EN cases
+   and mismatch samples.
+
+RESULTS_PLACEHOLDER
+
 TC per part
 -----------
 
