@@ -45,4 +45,20 @@ XNVB VCK IBIAS VSS VSS sg13_lv_nmos w=1u l=8u ng=1
 * OTA bias
 XPI IBIAS GC VDD VDD sg13_lv_pmos w=1.5u l=8u ng=1
 
+* LOW-SUPPLY CLAMP
+* The OTA's first stage needs VDD - A above the V_SG of its load less the
+* V_GS of its pair. Below that (about 0.2 V) GP drifts and every unit can
+* carry a third more than its share. XHF copies the pair's V_GS at its
+* current density, XHS sees VDD - AS at four times the load's density, and
+* once XHS loses to its sink XHV holds VREF low. Both sides move alike with
+* process and temperature, so the clamp lets go near VDD - A = 0.25 V at
+* slow_cold and at fast_hot alike.
+XHF VDD A AS VSS sg13_lv_nmos w=2u l=2u ng=1
+XHG AS IBIAS VSS VSS sg13_lv_nmos w=1u l=8u ng=1
+XHS HS AS VDD VDD sg13_lv_pmos w=1u l=8u ng=1
+XHT HS IBIAS VSS VSS sg13_lv_nmos w=1u l=8u ng=1
+XHI HC HS VDD VDD sg13_lv_pmos w=1u l=1u ng=1
+XHJ HC IBIAS VSS VSS sg13_lv_nmos w=1u l=8u ng=1
+XHV VREF HC VSS VSS sg13_lv_nmos w=1u l=2u ng=1
+
 .ends mirror

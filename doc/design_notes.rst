@@ -1520,6 +1520,68 @@ restarts (extracted core) unless stated.
 
 RESULTS_PLACEHOLDER
 
+Slow-ramp overshoot
+-------------------
+
+After a 1 ms supply ramp VREF peaked 33.0 % over its value at tt, 43.2 %
+at slow_cold and 30.1 % at fast_hot in the 0.45 V range on the extracted
+core (CI run of commit 40cb116), and the schematic stayed at 0.45 V at tt
+but peaked 33.8 % at slow_cold. The start-up changes above left these
+peaks as they were.
+
+- Cause, traced at tt in the 0.45 V range at 600 us (VDD 0.72 V, runs on
+  cells of commit 13e3398): the OTA's NMOS pair sits on A and B (about
+  0.58 V), so its tail is near 0.33 V and OUT1 lies within 5 mV of it. The
+  pair is in triode and the first stage has no gain, so GP is set by the
+  second stage alone (M6 against the IBIAS copies), not by B - A. More
+  unit current raises A, B, the tail and OUT1, which weakens M6 and lowers
+  GP further. On the extraction GP landed 0.46 V under VDD, every unit
+  carried 1.4 times its current and VREF read 0.596 V. On the schematic GP
+  landed 0.42 V under VDD and VREF read 0.368 V. The OTA takes over once
+  VDD - A exceeds about 0.2 V.
+- Why the extraction differs: a schematic with the OTA pair split into
+  two 8/16 um devices and the load into two 2/8 um devices, as they are
+  drawn, peaks at 33.4 %, as the extraction does (32.9 %). Without its
+  wire capacitors the extraction still peaks at 33.3 %, so the drawn split
+  decides which way GP drifts, by a few tens of mV of threshold.
+- The output units' extra V_SD over the core units (the servo rails in
+  the 0.45 V range) adds at most about 8 %. The railed-GP watch does not
+  trip (RG 0.06 V), because GP is not railed.
+
+Three attempts, all in the mirror block, run on the ramp bench (extracted
+core) with the start-up of commit 13e3398:
+
+1. A PMOS on A against an IBIAS sink detects a low VDD - A, and an
+   inverter drives an NMOS that holds VREF low: 0.84 / 1.60 % after the
+   1 ms ramp at tt and 0.20 / 0.15 % at slow_cold, but 4.52 / 29.91 % at
+   fast_hot, because the PMOS threshold alone falls with process and
+   temperature. The clamp let go at VDD - A of 0.14 V at fast_hot against
+   0.35 V at slow_cold. The slow_cold run first stopped with a timestep
+   too small in an extracted Q1 as the clamp engaged during the sag, and
+   ran through with a 0.2 us maximum step.
+2. The same shunt with a detector that copies the OTA's input stage: XHF
+   (2/2 um follower on A) gives the pair's V_GS, XHS (1/8 um PMOS) sees
+   VDD less that level against an IBIAS sink, and the clamp lets go near
+   VDD - A = 0.21 to 0.26 V at every corner. 1.20 / 1.98 % at tt,
+   0.61 / 1.88 % at slow_cold, 3.30 / 2.89 % at fast_hot, 0.14 / 0.68 % at
+   ff_res_wcs and 5.34 / 0.39 % at ss_res_bcs_hot. Restart, skew, start-up,
+   PSRR, margins and TC at tt moved by less than their printed digits; the
+   supply current rose by 0.21 uA to 11.23 uA. At the hot crossing the
+   PSRR over 10 samples read 42.85 to 47.04 dB against 44.60 to 48.13 dB,
+   with the nominal figure unchanged to 0.001 dB. The seven new devices
+   take their own mismatch draws, so each seed is another part and the two
+   sets differ as two sets of ten parts do.
+3. The detector of attempt 2 driving a PMOS pull-up on GP instead of the
+   shunt, at fast_hot only: 28.9 / 4.6 % (0.5/4 um) and 41.6 / 4.6 %
+   (2/1 um). It only limits A to VDD less the threshold, and VREF still
+   overshoots when the limit lets go. Dropped.
+
+Attempt 2 is in the mirror (LOW-SUPPLY CLAMP). Below VDD = A + 0.22 to
+0.26 V, which is about 0.8 V at tt and 0.9 V at slow_cold and under the
+supply range, VREF is now held near VSS instead of drifting, which the
+datasheet's VREF against VDD shows. XHV, an NMOS on VREF, leaks while it is
+off, and its share shows in the TC at fast_hot.
+
 TC per part
 -----------
 

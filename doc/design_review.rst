@@ -315,3 +315,60 @@ fast_hot and ff_res_wcs, and 10 us and 10 ms ramps with seeds. One of six
 extracted seeds at the hot crossing stopped at 531 us of a 1 ms ramp with
 a NaN in an npn13G2's thermal node (finding 22), so that case is
 undecided.
+
+A review of commit 13e3398 (extracted core, the latch fix landed) found
+six more faults, on the start-up and on what the output's load does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28. After the 10 us ramp at tt in the 0.45 V range the injector
+       still pulled GP to 0.658 V (settled 0.764 V) while B sat 270 mV
+       above A, because the comparator's limiter was gated by ISNK, the
+       slowest node of the cell. VREF peaked at 0.975 V (+117 %).
+     - Serious
+     - The limiter is gone and the sense current alone releases the
+       injector. The servo is held off while the start-up forces CAS, so
+       its compensation capacitor keeps no charge that throws CAS up on
+       release (design notes, "Start-up released by the sense current").
+     - startup_overshoot at every corner and crossing, restart, skew,
+       ``make ramps``
+   * - 29. A 1 ms ramp in the 0.45 V range peaked at 0.596 V at tt on the
+       extracted core and not on the schematic.
+     - Moderate
+     - See the design notes, "Slow-ramp overshoot".
+     - startup_overshoot (1 ms part)
+   * - 30. Three of 360 mismatch runs at slow_cold stopped with a NaN in an
+       extracted npn13G2's thermal node.
+     - Moderate
+     - Such a stop is rerun with a smaller maximum step and recorded as
+       undecided until it runs through. The ramp bench, whose EN edges
+       stopped one run at slow_cold the same way, now takes steps of at
+       most 0.2 us.
+     - ``make ramps``, the per-part sweeps, the ramp bench
+   * - 31. Gate current of the NMOS gates on ISNK (1152 um², 9 to 23 nA at
+       ff) made up to 27 ppm/°C of the TC at fast_hot.
+     - Moderate
+     - The limiter's 512 um² left ISNK with finding 28. The gates left on
+       ISNK draw 0.19, 0.94 and 0.04 % of the sink current at tt, fast_hot
+       and slow_cold, and the TC moved as the review predicted.
+     - the settled bench of ``sweeps/velin_sweeps.toml``, the tc rows
+   * - 37. VREF is the output current into the string in parallel with the
+       load, so it moves by about 0.16 % per % of load resistance.
+     - Serious
+     - The specification's load holds for every row. The datasheet gives
+       the output resistance and VREF with 10 pF only, 500 kΩ and 1 MΩ
+       ± 10 % at five corners, and the load range that keeps VREF in its
+       windows.
+     - the load bench of ``make datasheet``
+   * - 38. EN restarts after 50 us, 200 us and 1 ms low overshot by up to
+       +124 % at tt in the 0.45 V range.
+     - Moderate
+     - As finding 28.
+     - startup_overshoot, whose ramp bench restarts EN after 50 us,
+       200 us and 1 ms low

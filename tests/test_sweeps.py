@@ -31,6 +31,12 @@ def test_split_moves_source_and_bulk_to_group_ports():
     assert not [line for line in lines[1:] if " VDD " in f" {line} "]
 
 
+def test_follower_drain_moves_to_its_group_port():
+    text = SMALL_MIRROR.replace("XNVB VCK IBIAS VSS VSS", "XNVB VDD IBIAS VCK VSS")
+    lines = decompose.split_supply(text, "mirror", GROUPS, "mirror_split")[0].splitlines()
+    assert "XNVB VDD_GC_UNITS IBIAS VCK VSS sg13_lv_nmos w=1u l=8u ng=1" in lines
+
+
 def test_device_in_no_group_fails():
     groups = {"gp_units": ("XPA", "XPO_*"), "gc_units": ("XPC1",)}
     with pytest.raises(decompose.NetlistError, match="XNVB .* no supply group"):
@@ -39,7 +45,7 @@ def test_device_in_no_group_fails():
 
 def test_supply_on_a_gate_fails():
     text = SMALL_MIRROR.replace("XPC1 KC GC", "XPC1 KC VDD")
-    with pytest.raises(decompose.NetlistError, match="XPC1 .* other than source or bulk"):
+    with pytest.raises(decompose.NetlistError, match="XPC1 .* other than drain, source or bulk"):
         decompose.split_supply(text, "mirror", GROUPS, "mirror_split")
 
 
@@ -52,7 +58,7 @@ def test_group_without_devices_fails():
 def test_project_mirror_splits_completely():
     with open("cells/mirror.spice") as handle:
         text, _ = decompose.split_supply(handle.read(), "mirror", decompose.MIRROR_GROUPS, "mirror_split")
-    body = text.splitlines()[1:]
+    body = [line for line in text.splitlines()[1:] if not line.startswith("*")]
     assert not [line for line in body if " VDD " in f" {line} "]
 
 

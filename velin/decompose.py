@@ -14,6 +14,7 @@ from velin.rawfile import find_plot, read_raw
 MIRROR_GROUPS = {
     "gp_units": ("XPA", "XPB", "XPO_*", "XPS", "XPY", "XCA", "XCB", "XCS", "XCY"),
     "gc_units": ("XPC1", "XPC2", "XPK1", "XPK2", "XPI", "XPVB", "XNVB"),
+    "clamp": ("XH*",),
 }
 BLOCK_GROUPS = ("ota", "servo", "startup", "wires")
 GROUPS = (*MIRROR_GROUPS, *BLOCK_GROUPS)
@@ -92,8 +93,9 @@ def supply_port(group):
 
 
 def split_supply(text, subckt, groups, new_name, supply="VDD"):
-    """Copy of subckt in which each group's MOS take their source and bulk
-    from the group's own supply port, added after the original ports."""
+    """Copy of subckt in which each group's MOS take their drain, source and
+    bulk from the group's own supply port, added after the original ports.
+    A drain on the supply is a follower, whose current the group draws."""
     ports, body = find_subckt(text, subckt)
     if supply.lower() not in (port.lower() for port in ports):
         raise NetlistError(f"{subckt} has no {supply} port")
@@ -111,13 +113,13 @@ def split_supply(text, subckt, groups, new_name, supply="VDD"):
         used[group] += 1
         positions, model = device_nodes(words)
         if model is not None and _MOS_MODEL.search(model) and len(positions) == 4:
-            for position in positions[2:]:
+            for position in (positions[0], *positions[2:]):
                 if words[position].lower() == supply.lower():
                     words[position] = supply_port(group)
         left = [position for position in positions if words[position].lower() == supply.lower()]
         if left:
-            raise NetlistError(f"device {device} of {subckt} keeps {supply} on a pin other than source "
-                               "or bulk, which cannot be split")
+            raise NetlistError(f"device {device} of {subckt} keeps {supply} on a pin other than drain, "
+                               "source or bulk, which cannot be split")
         lines.append(" ".join(words))
     unused = [group for group, count in used.items() if count == 0]
     if unused:

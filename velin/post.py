@@ -338,7 +338,7 @@ def sags():
 def settled():
     """The started point: the gate current that the NMOS gates on ISNK draw
     from the sink diode line, from replicas, against the sink current, and
-    the start-up's KICK, CM and FREE, which must sit at their idle rails."""
+    the start-up's KICK and FREE, which must sit at their idle rails."""
     plot, t = tran(run_file("settled.raw"))
     vref = plot.vector("v(vref)").real
     stop = t[-1]
@@ -357,7 +357,6 @@ def settled():
     figure("sink_ua", sink * 1e6)
     figure("gate_ppm", gate / sink * 1e6)
     figure("kick_mv", final("v(xdut.xsu.kick)") * 1e3)
-    figure("cm_mv", final("v(xdut.xsu.cm)") * 1e3)
     figure("free_drop_mv", (final("v(vdd)") - final("v(xdut.free)")) * 1e3)
 
 
