@@ -62,9 +62,11 @@ XRC CAS RG VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
 * so the servo stops fighting the pull-down and keeps no charge from it.
 * The pull-up is weak, so a KICK near the injector's threshold wins. XFK is
 * stacked and XFR long, because at ff and 85 C their leakage through the
-* weak pull-up took FREE 0.19 V under VDD.
-XFU_1 FU_1 VSS VDD VDD sg13_lv_pmos w=0.3u l=30u ng=1
-XFU_2 FREE VSS FU_1 VDD sg13_lv_pmos w=0.3u l=30u ng=1
+* weak pull-up took FREE 0.19 V under VDD. The pull-up is off with EN low,
+* where the same leakage added 40 nA to the power-down current; FREE then
+* sinks and holds the servo off, which it is anyway.
+XFU_1 FU_1 ENB VDD VDD sg13_lv_pmos w=0.3u l=30u ng=1
+XFU_2 FREE ENB FU_1 VDD sg13_lv_pmos w=0.3u l=30u ng=1
 XFK_1 FREE KICK FK VSS sg13_lv_nmos w=2u l=0.5u ng=1
 XFK_2 FK KICK VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
 XFR FREE RG VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
