@@ -41,7 +41,7 @@ XGL 0 limiter 0 0 sg13_lv_nmos w=8u l=64u ng=1
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vref) v(xdut.b) v(xdut.xcore.xptat.c) v(xdut.xcore.xptat_c) i(egate) i(elimiter) i(edrain_d) v(vdd) v(xdut.xsu.kick) v(xdut.free)
+save v(vref) v(xdut.b) v(xdut.xcore.xptat.c) v(xdut.xcore.xptat_c) i(egate) i(elimiter) i(edrain_d) v(vdd) v(xdut.xsu.kick) v(xdut.free) v(xdut.db)
 tran 200n 300u 0 1u
 write settled.raw
 .endc

@@ -145,7 +145,7 @@ def test_settled_post_known_answer(raw_dir, tmp_path, monkeypatch, capsys):
     assert run_post("settled", raw_dir / "settled.raw", tmp_path, monkeypatch) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     expected = {"gate_na": 1.0, "limiter_na": 3.0, "sink_ua": 0.5, "gate_ppm": 2000.0, "kick_mv": 20.0,
-                "free_drop_mv": 5.0}
+                "free_drop_mv": 5.0, "db_error_mv": 0.8}
     for name, value in expected.items():
         assert float(printed[name]) == pytest.approx(value, rel=1e-3), name
 

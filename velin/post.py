@@ -338,7 +338,8 @@ def sags():
 def settled():
     """The started point: the gate current that the NMOS gates on ISNK draw
     from the sink diode line, from replicas, against the sink current, and
-    the start-up's KICK and FREE, which must sit at their idle rails."""
+    the start-up's KICK and FREE, which must sit at their idle rails, and how
+    far the servo leaves DB from VREF."""
     plot, t = tran(run_file("settled.raw"))
     vref = plot.vector("v(vref)").real
     stop = t[-1]
@@ -358,6 +359,7 @@ def settled():
     figure("gate_ppm", gate / sink * 1e6)
     figure("kick_mv", final("v(xdut.xsu.kick)") * 1e3)
     figure("free_drop_mv", (final("v(vdd)") - final("v(xdut.free)")) * 1e3)
+    figure("db_error_mv", (final("v(xdut.db)") - final("v(vref)")) * 1e3)
 
 
 SUFFIXES = {"m": 1e-3, "u": 1e-6, "n": 1e-9}
