@@ -15,7 +15,7 @@ REN en_drive en 1k
 XCORE vdd 0 gpo gc a b yo yg isnk ibias vref 0 velin_core
 XMIR gp gc cas db a b yo sns ibias isnk vref vdd 0 mirror
 XSRV db vref caso free ibias vdd 0 servo
-XSU en gp gc cas free yo sns isnk vdd 0 startup
+XSU en gp gc cas free yo sns isnk ibias vdd 0 startup
 XWIRE vdd 0 gp gc cas a b yo isnk ibias sns free vref velin_wires
 
 * PROBES

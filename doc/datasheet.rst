@@ -12,12 +12,14 @@ is untrimmed.
 .. code-block:: text
 
    EN ──► startup ── pulls GP low and holds CAS low until the sense unit carries I_P,
-                     and pulls CAS low while GP is railed
+                     pulls CAS low while GP is railed, and holds the servo off
+                     while it forces CAS
 
    ptat_core (Q1 16 x 1, Q2 128 x 1, R1) ── A, B ──► ota ── GP ──► mirror, GP units (I_P + I_C each)
    mirror, GP units ── cascodes on CAS ──► A, B, Y, SNS
    mirror, 5 output units ──► VREF ──► string (R_s, tap, RSEL switch) and the load
    servo ── holds DB at VREF through CAS
+   mirror, low-supply clamp ── holds VREF at VSS while VDD - A is too small for the OTA
    ctat (MN1, MN2, R2) ── GC ──► mirror, GC units ──► IBIAS, ISNK ──► sinks at A and B
 
 Pins
@@ -594,8 +596,8 @@ VREF appears as about 60 uV rms at the ADC input (150 uV x 0.3 V /
 Power-down and supply current
 -----------------------------
 
-With EN low every branch is off, and GP, GC and the cascode gate CAS are
-pulled to VDD. The powerdown run of ``make datasheet`` starts the cell
+With EN low every branch is off, GP, GC and the cascode gate CAS are
+pulled to VDD, and the pull-up of the servo hold is off. The powerdown run of ``make datasheet`` starts the cell
 from the supply ramp, takes EN low through 1 kΩ, and reads the supply
 current at the end of a 400 ms record.
 
@@ -681,13 +683,6 @@ or loop dynamics, and its parameters hold for one corner at a time.
 Open items
 ----------
 
-- VREF overshoots after the supply ramp: by 50.5 % (0.75 V range) and
-  113.0 % (0.45 V range) at tt after a 10 us ramp, and by up to 43 % in the
-  0.45 V range after a 1 ms ramp, against the project's 10 % row. After a
-  fast ramp the injector pulls GP far below its settled value, and during a
-  slow ramp the output units pull VREF towards VDD while the core lacks
-  headroom. A reference buffer behind the cell must tolerate VREF up to
-  VDD during power-up.
 - RSEL settling misses its 20 us stretch at every corner, on the step
   back to the 0.75 V range (20.4 to 24.4 us, and 28.7 us at ff with
   high-sheet rppd and 1.08 V). The cascode servo sits on its rail in the

@@ -1436,13 +1436,11 @@ unless stated):
    on at 85 °C, and the slow ramps kept their peaks (+9.1 / +37.8 % at tt,
    +8.7 / +49.1 % at slow_cold).
 
-None of them meets the row, and the best one harms the TC, so the landed
-start-up stays. The row stands in the pending list with the figures
-above. What is left untried is a limit on the output current while the
-loop is out of regulation, which both mechanisms share: for example a
-switch that holds VREF low while the OTA's second stage is off, or a GP
-slew limit while KICK is high. Either changes the architecture and needs
-its own review.
+None of them meets the row, and the best one harms the TC, so the
+start-up of that time stayed and the row went into the pending list. The
+next two notes mend the two mechanisms: the fast start by a release that
+follows the sense current, and the slow ramp by a clamp that holds VREF
+low while the OTA lacks headroom.
 
 Start-up released by the sense current
 --------------------------------------
@@ -1452,7 +1450,7 @@ the injector still pulling GP 0.1 V below its settled value while B already
 sat 270 mV above A. The comparator's limiter XSL (8/64 um) had its gate on
 ISNK, which drives about 1000 um² of sink gates and is the last node of the
 cell to come up, so KICK could only fall once the CTAT side carried
-current. Mending it took four steps, each run on the ramp bench with its EN
+current. Mending it took five steps, each run on the ramp bench with its EN
 restarts (extracted core) unless stated.
 
 1. XSL is gone, and XSM, a 1/4 um copy of the sense diode, pulls KICK down
@@ -1518,7 +1516,76 @@ restarts (extracted core) unless stated.
    sag sweep and of the design review, which cover ramps, sags, EN cases
    and mismatch samples.
 
-RESULTS_PLACEHOLDER
+5. The review of the clamp found a 300 us ramp at ss_res_bcs_hot
+   (``sweeps/velin_ramps.toml``, schematic) peaking at 40.2 % in the
+   0.45 V range, at VDD 0.81 V, with the clamp off. Traced with every node
+   saved: the unbiased servo left CAS 0.3 to 0.45 V under VDD through the
+   ramp, because its second stage leaked up against an M7 with no bias,
+   and KICK, which the sense current now releases early, no longer held
+   CAS down through XKC. When the core came up, the cascodes starved the
+   core units and the OTA lowered GP to 0.29 V. The same ramp read 43.0 %
+   with the servo hold disabled and 0.4 % with the start-up and servo of
+   commit 13e3398, whose limiter kept KICK high until ISNK carried current.
+   Fix: a servo bias watch. NOBIAS is pulled up by a stack like KICK's and
+   down by a 4/8 um copy of the IBIAS diode, and while it is high it holds
+   CAS low (XBC) and the servo off (XFB). The same ramp then peaks at
+   0.5 %. The watch costs about 0.12 uA of supply current.
+
+With the low-supply clamp of the next note as well, the ramp bench
+(``signoff sim signoff/velin.toml ramp --corner C``, extracted core at the
+corners, ``signoff/velin_crossings.toml`` with the schematic at the
+crossings) reads, on the cells of commit c46c308:
+
+.. list-table:: Peak over the final value, 0.75 / 0.45 V range (%)
+   :header-rows: 1
+
+   * - Corner
+     - 10 us ramp
+     - Worst EN restart
+     - 1 ms ramp
+   * - tt
+     - 0.44 / 0.00
+     - 0.44 / 0.00
+     - 1.23 / 1.89
+   * - slow_cold
+     - 0.26 / 0.00
+     - 0.26 / 0.00
+     - 0.61 / 1.83
+   * - fast_hot
+     - 0.27 / 0.00
+     - 0.35 / 0.00
+     - 2.64 / 2.77
+   * - ff_res_wcs
+     - 0.20 / 0.00
+     - 0.20 / 0.00
+     - 0.16 / 0.64
+   * - ss_res_bcs_hot
+     - 0.20 / 0.00
+     - 0.23 / 0.00
+     - 5.34 / 0.39
+
+Every copy ends at the VREF of its first start. The restart and skew rows
+hold at the three corners, the slowest being 49.1 us (skewed sinks at
+slow_cold).
+
+The ramp bench at slow_cold once stopped 21 us after the EN edge that
+ends the 200 us low, with a timestep too small in an extracted npn13G2.
+It ran through with a 1 us maximum step, but the same step coarsened the
+EN restarts, so the bench now takes steps of at most 0.2 us, as the tool
+notes advise for such stops. It takes about 12 minutes at a corner.
+
+The 512 um² that left ISNK had drawn 1.5 nA at tt, 5.5 nA at fast_hot and
+0.3 nA at slow_cold. The gates that remain on ISNK draw 0.92, 3.2 and
+0.22 nA, that is 0.19, 0.94 and 0.04 % of the sink current
+(``signoff sim sweeps/velin_sweeps.toml settled --corner C``, schematic,
+replicas of each gate at its own drain voltage). VREF at tt rose from
+0.75024 V to 0.75138 V. The gate current had been cancelling part of the
+curvature at the hot end, so the TC moved where the review predicted; the
+table in the next paragraph gives it with the clamp in place. We did not
+recentre the split, because VREF stays inside every window and the TC
+under every limit.
+
+TC_TABLE_PLACEHOLDER
 
 Slow-ramp overshoot
 -------------------

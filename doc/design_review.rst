@@ -372,3 +372,79 @@ six more faults, on the start-up and on what the output's load does.
      - As finding 28.
      - startup_overshoot, whose ramp bench restarts EN after 50 us,
        200 us and 1 ms low
+
+The fix of findings 28 and 38 changed the start-up, so one reviewer who
+had no part in it tried to break it (commit cd66bda: the limiter gone,
+the servo hold added). The review ran ramps of 10 us to 10 ms at six
+corners and crossings with four mismatch seeds at three of them, sags to
+0.8 and 0.6 V, EN before, with and 1 ms after the supply, EN with 100 us
+edges, EN low for 100 ns to 1 ms and during the start-up, both ranges, the
+skewed sinks in both ranges, the restart and skew benches on the extracted
+core, the injector at ff, 1.32 V and -20 °C, supply steps, stb and rsel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - In the 0.75 V range at fast_hot FREE sat 193 mV under VDD, XMH fed
+       OUT1 and DB sat 53 mV under VREF (ff_low_hot alike). No row failed.
+     - Moderate
+     - XFK stacked, XFR and XMH 0.5/4 um (commit 8fa6196). DB within
+       0.3 mV of VREF.
+     - servo_error of the settled bench (``sweeps/velin_sweeps.toml``)
+   * - With EN low at fast_hot the supply current rose from 128.4 to
+       167.9 nA, the pull-downs of FREE leaking against its pull-up.
+     - Minor
+     - The pull-up is off with EN low (commit 27f3968).
+     - the powerdown run of ``make datasheet``
+
+Cases that held on commit cd66bda: every ramp and sag ended at its value
+(worst settling 35.5 us, slow_cold after a 10 us ramp); every EN case
+ended at its own value, the worst peak after EN rose 0.47 % in the full
+set and 2.69 % after a 100 ns EN pulse at ss_res_bcs_hot; the skewed sinks
+found no second equilibrium and no relaxation (worst 40.9 us); KICK
+settled at 24 mV at ff, 1.32 V and -20 °C; the loop margins (59.4° worst)
+and RSEL as before. The slow-ramp peaks of the 0.45 V range and two seeds
+over 10 % in the 0.75 V range (11.1 % at tt after a 10 ms ramp, 10.3 % at
+ss_res_bcs_hot after 1 ms) were the same on commit 13e3398 and belong to
+the slow-ramp mechanism. Not run: the EN and skew decks on the extracted
+core, sags over seeds, stb and rsel at slow_cold.
+
+The low-supply clamp of the mirror (commit c46c308) had its own reviewer,
+who had no part in it. The review ran lowv over 12 seeds, start-ups inside
+the supply range on a grid of process, temperature and supply with seeds,
+ramps of 100 us to 10 ms at seven corners and crossings (35 seeded runs at
+tt), sags to 0.9 to 0.6 V at five, the TC at fast_hot with and without the
+clamp, and the power-down current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A 300 us ramp at ss_res_bcs_hot peaked at 40.2 % in the 0.45 V
+       range with the clamp off. The same ramp peaked 39.9 % without the
+       clamp and 0.4 % on commit 13e3398.
+     - Serious
+     - The unbiased servo left CAS high while the injector, now released
+       early, no longer held it down. A servo bias watch holds CAS low and
+       the servo off until IBIAS is there (design notes, "Start-up released
+       by the sense current", step 5).
+     - ``make ramps`` (300 us ramps at ten corners and crossings)
+
+Cases that held on commit c46c308: the clamp is off at every corner,
+temperature and seed inside 1.08 to 1.32 V (HC at most 207 uV, VDD - A at
+least 0.42 V); lowv 0.032 to 0.044 % over 12 seeds; XHV leaks 6.8 nA at
+fast_hot, which moves VREF by -0.13 % and the TC from 55.7 / 60.7 to
+53.0 / 56.6 ppm/°C; every other ramp peaked at most 5.34 % and every sag
+at most 4.90 %, all ending at their value. Not run: PSRR and rsel with the
+clamp, sags at ss_low_cold and ff_low_hot, seeded 1 ms and 10 ms ramps at
+slow_cold and ss_res_bcs_hot, a supply held at 0.8 to 0.95 V, and supply
+steps.
