@@ -11,7 +11,7 @@
 XCORE VDD VSS GP GC_CTAT A_CORE B_CORE Y Y ISNK_CORE IBIAS VSTRING RSEL velin_core
 XMIR GP GC CAS DB A B Y SNS IBIAS ISNK VUNITS VDD VSS mirror
 XSRV DB VREF CAS FREE IBIAS VDD VSS servo
-XSU EN GP GC CAS FREE Y SNS ISNK IBIAS VDD VSS startup
+XSU EN GP GC CAS FREE Y SNS ISNK VDD VSS startup
 XWIRE VDD VSS GP GC CAS A B Y ISNK IBIAS SNS FREE VREF velin_wires
 VFEED_A A A_CORE 0
 VFEED_B B B_CORE 0

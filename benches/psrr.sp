@@ -7,7 +7,7 @@
 XCORE VDD VSS GP GC A B Y Y ISNK IBIAS VREF RSEL velin_core
 XMIR GP GC CAS DB A B Y SNS IBIAS ISNK VREF VDD VSS mirror
 XSRV DB VREF CAS FREE IBIAS VDD VSS servo
-XSU EN GP GC CAS FREE Y SNS ISNK IBIAS VDD VSS startup
+XSU EN GP GC CAS FREE Y SNS ISNK VDD VSS startup
 XWIRE VDD VSS GP GC CAS A B Y ISNK IBIAS SNS FREE VREF velin_wires
 .ends ref_gp
 
@@ -39,6 +39,10 @@ RLOAD_HIGH vref_high 0 1meg
 set num_threads=1
 op
 write psrr_op.raw all
+* The AC analysis solves its own operating point. After a first one that
+* needed source stepping, ngspice's second try from the carried-over state
+* failed at fast_hot, so the circuit is reset and solved as the first time.
+reset
 ac dec 20 10 10meg
 write psrr.raw v(vref_low) v(vdd_low) v(vref_high) v(vdd_high)
 .endc

@@ -9,7 +9,7 @@
 XCORE VDD VSS GP GC A B Y Y ISNK IBIAS VREF RSEL velin_core
 XMIR GP GC CAS DB A B Y SNS IBIAS ISNK VREF VDD VSS mirror
 XSRV DB VREF CAS FREE IBIAS VDD VSS servo
-XSU EN GP GC CAS FREE Y SNS ISNK IBIAS VDD VSS startup
+XSU EN GP GC CAS FREE Y SNS ISNK VDD VSS startup
 XWIRE VDD VSS GP GC CAS A B Y ISNK IBIAS SNS FREE VREF velin_wires
 XSKEW A ISNK VSS VSS sg13_lv_nmos w=0.5u l=320u ng=1
 XHOLD GP HOLD VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
@@ -20,7 +20,7 @@ XHOLDC CAS HOLDC VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1
 XCORE VDD VSS GP GC A B Y Y ISNK IBIAS VREF RSEL velin_core
 XMIR GP GC CAS DB A B Y SNS IBIAS ISNK VREF VDD VSS mirror
 XSRV DB VREF CAS FREE IBIAS VDD VSS servo
-XSU EN GP GC CAS FREE Y SNS ISNK IBIAS VDD VSS startup
+XSU EN GP GC CAS FREE Y SNS ISNK VDD VSS startup
 XWIRE VDD VSS GP GC CAS A B Y ISNK IBIAS SNS FREE VREF velin_wires
 XSKEW B ISNK VSS VSS sg13_lv_nmos w=0.5u l=320u ng=1
 XHOLD GP HOLD VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1

@@ -15,7 +15,7 @@ REN en_drive en 1k
 XCORE vdd 0 gpo gc a b yo yg isnk ibias vref 0 velin_core
 XMIR gp gc cas db a b yo sns ibias isnk vref vdd 0 mirror
 XSRV db vref caso free ibias vdd 0 servo
-XSU en gp gc cas free yo sns isnk ibias vdd 0 startup
+XSU en gp gc cas free yo sns isnk vdd 0 startup
 XWIRE vdd 0 gp gc cas a b yo isnk ibias sns free vref velin_wires
 
 * PROBES
@@ -37,28 +37,67 @@ RLOAD vref 0 1meg
 set num_threads=1
 op
 write stb_op.raw all
+* Every AC analysis solves its own operating point. After a first one that
+* needed source stepping, ngspice's second try from the carried-over state
+* failed at fast_hot, so the circuit is reset before each run and every
+* probe set again.
 
+reset
+alter vprobe_gp acmag=1
+alter iprobe_gp acmag=0
+alter vprobe_y acmag=0
+alter iprobe_y acmag=0
+alter vprobe_cas acmag=0
+alter iprobe_cas acmag=0
 ac dec 20 10 1g
 write stb.raw v(gpo) i(vprobe_gp)
 set appendwrite
+
+reset
 alter vprobe_gp acmag=0
 alter iprobe_gp acmag=1
+alter vprobe_y acmag=0
+alter iprobe_y acmag=0
+alter vprobe_cas acmag=0
+alter iprobe_cas acmag=0
 ac dec 20 10 1g
 write stb.raw v(gpo) i(vprobe_gp)
 
+reset
+alter vprobe_gp acmag=0
 alter iprobe_gp acmag=0
 alter vprobe_y acmag=1
-ac dec 20 10 1g
-write stb.raw v(yo) i(vprobe_y)
-alter vprobe_y acmag=0
-alter iprobe_y acmag=1
+alter iprobe_y acmag=0
+alter vprobe_cas acmag=0
+alter iprobe_cas acmag=0
 ac dec 20 10 1g
 write stb.raw v(yo) i(vprobe_y)
 
+reset
+alter vprobe_gp acmag=0
+alter iprobe_gp acmag=0
+alter vprobe_y acmag=0
+alter iprobe_y acmag=1
+alter vprobe_cas acmag=0
+alter iprobe_cas acmag=0
+ac dec 20 10 1g
+write stb.raw v(yo) i(vprobe_y)
+
+reset
+alter vprobe_gp acmag=0
+alter iprobe_gp acmag=0
+alter vprobe_y acmag=0
 alter iprobe_y acmag=0
 alter vprobe_cas acmag=1
+alter iprobe_cas acmag=0
 ac dec 20 10 1g
 write stb.raw v(caso) i(vprobe_cas)
+
+reset
+alter vprobe_gp acmag=0
+alter iprobe_gp acmag=0
+alter vprobe_y acmag=0
+alter iprobe_y acmag=0
 alter vprobe_cas acmag=0
 alter iprobe_cas acmag=1
 ac dec 20 10 1g

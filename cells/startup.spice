@@ -1,5 +1,5 @@
 * startup: GP injector released by the PTAT share of the sense current
-.subckt startup EN GP GC CAS FREE Y SNS ISNK IBIAS VDD VSS
+.subckt startup EN GP GC CAS FREE Y SNS ISNK VDD VSS
 
 * EN INVERTER
 XIP ENB EN VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
@@ -70,19 +70,5 @@ XFU_2 FREE ENB FU_1 VDD sg13_lv_pmos w=0.3u l=30u ng=1
 XFK_1 FREE KICK FK VSS sg13_lv_nmos w=2u l=0.5u ng=1
 XFK_2 FK KICK VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
 XFR FREE RG VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
-
-* SERVO BIAS WATCH
-* NOBIAS stays high until IBIAS carries most of its current, and holds CAS
-* low and the servo off meanwhile. Unbiased, the servo leaves CAS a few
-* hundred mV under VDD, and a ramp of about 300 us then reached the core
-* with its units starved by the cascodes while the injector had already let
-* go. VREF peaked 40 % over its value at ss, 1.08 V and 85 C.
-XBU_1 BU_1 ENB VDD VDD sg13_lv_pmos w=0.3u l=30u ng=1
-XBU_2 BU_2 ENB BU_1 VDD sg13_lv_pmos w=0.3u l=30u ng=1
-XBU_3 NOBIAS ENB BU_2 VDD sg13_lv_pmos w=0.3u l=30u ng=1
-XBD NOBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=8u ng=1
-XBE NOBIAS ENB VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
-XBC CAS NOBIAS VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
-XFB FREE NOBIAS VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
 
 .ends startup

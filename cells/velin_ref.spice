@@ -3,7 +3,7 @@
 XCORE VDD VSS GP GC A B Y Y ISNK IBIAS VREF RSEL velin_core
 XMIR GP GC CAS DB A B Y SNS IBIAS ISNK VREF VDD VSS mirror
 XSRV DB VREF CAS FREE IBIAS VDD VSS servo
-XSU EN GP GC CAS FREE Y SNS ISNK IBIAS VDD VSS startup
+XSU EN GP GC CAS FREE Y SNS ISNK VDD VSS startup
 XWIRE VDD VSS GP GC CAS A B Y ISNK IBIAS SNS FREE VREF velin_wires
 .ends velin_ref
 

@@ -1450,7 +1450,8 @@ the injector still pulling GP 0.1 V below its settled value while B already
 sat 270 mV above A. The comparator's limiter XSL (8/64 um) had its gate on
 ISNK, which drives about 1000 um² of sink gates and is the last node of the
 cell to come up, so KICK could only fall once the CTAT side carried
-current. Mending it took five steps, each run on the ramp bench with its EN
+current. Mending it took four steps and one attempt that was taken out,
+each run on the ramp bench with its EN
 restarts (extracted core) unless stated.
 
 1. XSL is gone, and XSM, a 1/4 um copy of the sense diode, pulls KICK down
@@ -1526,10 +1527,18 @@ restarts (extracted core) unless stated.
    core units and the OTA lowered GP to 0.29 V. The same ramp read 43.0 %
    with the servo hold disabled and 0.4 % with the start-up and servo of
    commit 13e3398, whose limiter kept KICK high until ISNK carried current.
-   Fix: a servo bias watch. NOBIAS is pulled up by a stack like KICK's and
-   down by a 4/8 um copy of the IBIAS diode, and while it is high it holds
-   CAS low (XBC) and the servo off (XFB). The same ramp then peaks at
-   0.5 %. The watch costs about 0.12 uA of supply current.
+   We tried a servo bias watch: NOBIAS, pulled up by a stack like KICK's
+   and down by a 4/8 um copy of the IBIAS diode, held CAS low (XBC) and the
+   servo off (XFB) until IBIAS carried its current. The same ramp then
+   peaked at 0.5 % (7.7 % in the 0.75 V range, 7.8 % on commit 13e3398),
+   the ramp bench at the three corners at 2.8 % at most and ``make ramps``
+   at 7.7 % at most. But with both the watch and the clamp in the mirror,
+   ngspice's source stepping no longer found the operating point of the
+   stb bench at fast_hot (every one of its seven operating points fell
+   back to a transient one), while either alone converged. The AC benches
+   refuse a transient operating point (see "AC runs from a transient
+   operating point"), so the watch was taken out again (commit after
+   ea93f18) and the 300 us case is open, in the pending list.
 
 With the low-supply clamp of the next note as well, the ramp bench
 (``signoff sim signoff/velin.toml ramp --corner C``, extracted core at the
@@ -1649,6 +1658,109 @@ supply range, VREF is now held near VSS instead of drifting, which the
 datasheet's VREF against VDD shows. XHV, an NMOS on VREF, leaks while it is
 off, and its share shows in the TC at fast_hot.
 
+Ramp and sag sweep after the start-up changes
+---------------------------------------------
+
+``make ramps`` on commit ea93f18 (clean clone, schematic) starts both
+ranges from ramps of 10 us to 10 ms and takes them through sags to 0.9,
+0.8, 0.7 and 0.6 V at the ten corners and crossings of the sweep. All 100
+nominal runs end at their own VREF. The slowest settling is 35.6 us after
+a 10 us ramp at slow_cold, and every sag is within 1 % when the supply is
+back. The highest peak is 7.7 % in the 0.75 V range after a 300 us ramp at
+ss_res_bcs_hot (40.2 % in the 0.45 V range before the servo bias watch),
+and the highest after a sag 5.7 %.
+
+.. list-table:: Ramps: settling after the ramp ends (us) / peak over the final value, 0.75 / 0.45 V range (%)
+   :header-rows: 1
+
+   * - Corner
+     - 10 us
+     - 100 us
+     - 300 us
+     - 1 ms
+     - 3 ms
+     - 10 ms
+   * - tt
+     - 23.7 / 0.5 / 0.0
+     - 0.0 / 0.9 / 0.3
+     - 0.0 / 0.6 / 0.7
+     - 0.0 / 1.0 / 0.6
+     - 0.0 / 0.8 / 0.5
+     - 0.0 / 0.4 / 0.5
+   * - slow_cold
+     - 35.6 / 0.3 / 0.0
+     - 16.8 / 0.3 / 0.0
+     - 0.0 / 0.3 / 0.4
+     - 0.0 / 0.1 / 0.4
+     - 0.0 / 0.0 / 0.4
+     - 0.0 / 0.0 / 0.4
+   * - fast_hot
+     - 19.8 / 0.3 / 0.0
+     - 0.0 / 2.1 / 1.2
+     - 0.0 / 2.9 / 1.5
+     - 0.0 / 2.3 / 1.4
+     - 0.0 / 0.6 / 1.4
+     - 0.0 / 0.0 / 1.1
+   * - ff_res_wcs_low
+     - 25.6 / 0.2 / 0.0
+     - 0.0 / 0.7 / 0.6
+     - 0.0 / 0.4 / 0.8
+     - 0.0 / 0.2 / 0.7
+     - 0.0 / 0.0 / 0.7
+     - 0.0 / 0.0 / 0.6
+   * - ss_res_bcs_hot
+     - 30.0 / 0.2 / 0.0
+     - 6.0 / 0.2 / 0.0
+     - 0.0 / 7.7 / 0.5
+     - 0.0 / 5.3 / 0.4
+     - 0.0 / 2.3 / 0.4
+     - 0.0 / 0.9 / 0.3
+   * - ss_low_cold
+     - 32.4 / 0.4 / 0.0
+     - 13.6 / 0.4 / 0.0
+     - 0.0 / 0.3 / 0.4
+     - 0.0 / 0.4 / 0.4
+     - 0.0 / 0.3 / 0.4
+     - 0.0 / 0.0 / 0.4
+   * - ff_low_hot
+     - 26.0 / 0.3 / 0.0
+     - 0.6 / 1.7 / 1.3
+     - 0.0 / 2.1 / 1.5
+     - 0.0 / 2.1 / 1.4
+     - 0.0 / 0.6 / 1.3
+     - 0.0 / 0.0 / 1.1
+   * - ff_res_wcs
+     - 21.9 / 0.3 / 0.0
+     - 0.0 / 1.0 / 0.6
+     - 0.0 / 0.4 / 0.9
+     - 0.0 / 0.1 / 0.8
+     - 0.0 / 0.0 / 0.8
+     - 0.0 / 0.0 / 0.7
+   * - ss_res_bcs
+     - 26.8 / 0.5 / 0.0
+     - 4.2 / 0.5 / 0.0
+     - 0.0 / 1.3 / 0.5
+     - 0.0 / 3.5 / 0.5
+     - 0.0 / 4.3 / 0.5
+     - 0.0 / 3.1 / 0.5
+   * - ss_low_hot
+     - 33.6 / 0.3 / 0.0
+     - 10.2 / 0.2 / 0.0
+     - 0.0 / 5.9 / 0.6
+     - 0.0 / 6.1 / 0.4
+     - 0.0 / 2.8 / 0.4
+     - 0.0 / 1.1 / 0.4
+
+
+Of the 72 mismatch runs (six seeds at tt, slow_cold and ss_res_bcs_hot,
+ramps of 1 and 10 ms and sags to 0.8 and 0.6 V) 70 ended at their own VREF,
+the highest peak being 7.0 % (ss_res_bcs_hot, 1 ms ramp, seed 4). Two
+stopped with a timestep too small in Q1_1 during the sag to 0.6 V (tt seed
+1 and slow_cold seed 2), so the run ended SIGNOFF FAIL on those two
+undecided runs. Rerun with a 0.2 us maximum step (the deck's ``tran`` line
+changed in the run's clone), both ran through and ended at their VREF
+within 1 % when the supply was back. The sags deck keeps its step.
+
 TC per part
 -----------
 
@@ -1710,3 +1822,53 @@ the start-up change, gave 102.6 / 128.4 ppm/°C at worst at tt. The new
 devices take their own mismatch draws, so seed N is another part after the
 change, and the two records differ as two sets of 30 parts do. No row
 gates the TC per part. A trim of the PTAT share is the planned cure.
+
+After the start-up changes, ``make tc-mismatch`` on commit 4baaa92 (clean
+clone, schematic, the same seeds; the servo bias watch of the next commit
+is off once IBIAS carries its current and does not enter a TC run) read:
+
+.. list-table:: Box TC over 30 parts, 0.75 V / 0.45 V range (ppm/°C), commit 4baaa92
+   :header-rows: 1
+
+   * - Corner
+     - Nominal
+     - Median
+     - Least
+     - Worst part
+     - Parts over 100
+   * - tt
+     - 38.1 / 37.3
+     - 46.1 / 42.1
+     - 30.0 / 22.7
+     - 99.4 / 92.2
+     - 0 / 0
+   * - slow_cold
+     - 28.7 / 18.6
+     - 38.8 / 29.7
+     - 25.9 / 19.2
+     - 109.9 / 66.7
+     - 1 / 0
+   * - fast_hot
+     - 52.4 / 55.9
+     - 59.7 / 58.4
+     - 38.9 / 37.6
+     - 112.0 / 116.3
+     - 2 / 2
+   * - ff_res_wcs
+     - 92.4 / 77.5
+     - 93.4 / 74.6
+     - 51.0 / 35.6
+     - 213.7 / 150.4
+     - 10 / 6
+   * - ss_res_bcs_hot
+     - 74.7 / 86.1
+     - 76.2 / 88.9
+     - 36.0 / 31.0
+     - 143.2 / 143.8
+     - 6 / 12
+
+Less gate current on ISNK and the clamp's leakage raised the nominal TC at
+fast_hot by about 12 ppm/°C and at ff_res_wcs by 7 ppm/°C in the 0.75 V
+range. The worst parts moved by less than the spread of two sets of 30,
+except at ss_res_bcs_hot in the 0.45 V range, where 12 parts exceed
+100 ppm/°C against 7 before.

@@ -434,10 +434,13 @@ clamp, and the power-down current.
        clamp and 0.4 % on commit 13e3398.
      - Serious
      - The unbiased servo left CAS high while the injector, now released
-       early, no longer held it down. A servo bias watch holds CAS low and
-       the servo off until IBIAS is there (design notes, "Start-up released
-       by the sense current", step 5).
-     - ``make ramps`` (300 us ramps at ten corners and crossings)
+       early, no longer held it down. A servo bias watch that held CAS low
+       until IBIAS was there brought it to 0.5 %, but together with the
+       clamp it stopped the stb bench's operating point at fast_hot, so it
+       was taken out (design notes, "Start-up released by the sense
+       current", step 5). Open.
+     - ``make ramps`` (300 us ramps at ten corners and crossings), the
+       pending list
 
 Cases that held on commit c46c308: the clamp is off at every corner,
 temperature and seed inside 1.08 to 1.32 V (HC at most 207 uV, VDD - A at

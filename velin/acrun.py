@@ -20,11 +20,14 @@ CELL_FILES = ("cells/velin_core.spice", "cells/velin_ref.spice")
 # start-up. It changes no DC solution and is absent from the AC run.
 DAMPED = {"stb": [("gp", "vdd")], "psrr": [("gp_low", "vdd_low"), ("gp_high", "vdd_high")]}
 
+# With GP damped the amplifier brings GP in at a few mV/us once the
+# injector lets go at a quarter of I_P, so VREF comes down from 15 % over its
+# value at fast_hot and is within 0.1 mV only after about 1 ms.
 SETTLE_CONTROL = """\
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-tran 200n 500u 498u
+tran 200n 1.2m 1.198m
 write settle.raw all
 .endc
 """

@@ -157,7 +157,7 @@ RRSEL rsel_drive rsel 1k
 XCORE vdd_ota 0 gp gc a b y y isnk ibias vref rsel velin_core
 {mirror_instance(ports, MIRROR_GROUPS)}
 XSRV db vref cas free ibias vdd_servo 0 servo
-XSU en gp gc cas free y sns isnk ibias vdd_startup 0 startup
+XSU en gp gc cas free y sns isnk vdd_startup 0 startup
 XWIRE vdd_wires 0 gp gc cas a b y isnk ibias sns free vref velin_wires
 
 * LOAD

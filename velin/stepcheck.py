@@ -90,7 +90,7 @@ XCORE vdd 0 gp gc a b y y isnk ibias vref 0 inp velin_core_inp
 {source}
 XMIR gp gc cas db a b y sns ibias isnk vref vdd 0 mirror
 XSRV db vref cas free ibias vdd 0 servo
-XSU en gp gc cas free y sns isnk ibias vdd 0 startup
+XSU en gp gc cas free y sns isnk vdd 0 startup
 XWIRE vdd 0 gp gc cas a b y isnk ibias sns free vref velin_wires
 
 * LOAD

@@ -16,7 +16,7 @@ velin-ref is a current-mode bandgap reference on IHP SG13G2 for the biopotential
  VREF ──► string (R_s, tap, RSEL switch) and the load, 10 pF ∥ 1 MΩ
 ```
 
-The CTAT current enters the core through two NMOS sinks, so every unit on GP carries I_P + I_C and the OTA corrects the whole output current. The core, I1 and sense units have a PMOS cascode whose gate CAS is set by a servo so that their lower devices work at the V_SD of the output units, which carry VREF. The GP correction then holds for the output as well, and the supply rejection follows. The OTA and the servo are biased from GC. The start-up comparator subtracts a copy of the sink current from its sense unit, so it releases GP and CAS as soon as the core diodes conduct, and not later. While the start-up forces CAS, it also holds the servo's first-stage output at VDD, so the servo's compensation capacitor keeps no charge that would throw CAS up on release. Until IBIAS carries its current, the start-up holds CAS low and the servo off as well, because an unbiased servo leaves CAS high and the cascodes would starve the core units as they come up. The start-up block also watches GP through an eighth of a GP unit. Where GP would give the units 2.4 to 4.3 times their current, which only a railed OTA asks for, it pulls CAS to VSS. Without it a slow supply ramp or sag could leave GP railed, VREF at VDD and the servo holding the core just below its PTAT point, a second operating point. Below the supply range, while VDD is less than about 0.2 V above A, the OTA's input pair has no headroom and GP drifts, so a clamp in the mirror holds VREF at VSS until the OTA can regulate. It copies the OTA's input stage, so its threshold follows the corners.
+The CTAT current enters the core through two NMOS sinks, so every unit on GP carries I_P + I_C and the OTA corrects the whole output current. The core, I1 and sense units have a PMOS cascode whose gate CAS is set by a servo so that their lower devices work at the V_SD of the output units, which carry VREF. The GP correction then holds for the output as well, and the supply rejection follows. The OTA and the servo are biased from GC. The start-up comparator subtracts a copy of the sink current from its sense unit, so it releases GP and CAS as soon as the core diodes conduct, and not later. While the start-up forces CAS, it also holds the servo's first-stage output at VDD, so the servo's compensation capacitor keeps no charge that would throw CAS up on release. The start-up block also watches GP through an eighth of a GP unit. Where GP would give the units 2.4 to 4.3 times their current, which only a railed OTA asks for, it pulls CAS to VSS. Without it a slow supply ramp or sag could leave GP railed, VREF at VDD and the servo holding the core just below its PTAT point, a second operating point. Below the supply range, while VDD is less than about 0.2 V above A, the OTA's input pair has no headroom and GP drifts, so a clamp in the mirror holds VREF at VSS until the OTA can regulate. It copies the OTA's input stage, so its threshold follows the corners.
 
 velin_core (ota, ptat_core, ctat and string) is drawn from the kit's PCells by `layout/velin_core.py`: the 144 npn13G2 devices in a common-centroid array with a ring of dummies, the OTA pair and load in common centroid, the CTAT devices and sinks matched, and R1, R2 and the string interdigitated from one rppd unit.
 
@@ -98,7 +98,7 @@ Each block is one hand-written subcircuit in `cells/`. velin_ref joins them by t
 | velin_core | VDD VSS GP GC A B Y YG ISNK IBIAS VREF RSEL | the drawn core: ota, ptat_core, ctat and string; Y and YG are joined in velin_ref |
 | mirror | GP GC CAS DB A B Y SNS IBIAS ISNK VREF VDD VSS | PMOS units on GP and GC, the cascodes on CAS, the ISNK feed, the low-supply clamp |
 | servo | SENSE REF CAS FREE IBIAS VDD VSS | two-stage amplifier that sets CAS so that SENSE (DB) sits at REF (VREF); FREE low holds it off |
-| startup | EN GP GC CAS FREE Y SNS ISNK IBIAS VDD VSS | power-down switches, the sense comparator, the GP injector, the railed-GP watch, the servo hold and the servo bias watch |
+| startup | EN GP GC CAS FREE Y SNS ISNK VDD VSS | power-down switches, the sense comparator, the GP injector, the railed-GP watch and the servo hold |
 
 ## Set-up and use
 
