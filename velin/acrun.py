@@ -32,6 +32,14 @@ write settle.raw all
 .endc
 """
 
+# At fast_hot Newton always needs a continuation from the hints, and
+# whether ngspice's source stepping gets through turns on small things (the
+# Miller fault alone stopped it). Each retry leaves out strict options of
+# the bench deck. A point found so must still pass the hint and started
+# checks.
+RELAXED_OPTIONS = ((), (" gminsteps=0",), (" abstol=1e-14", " vntol=1e-7"),
+                   (" gminsteps=0", " abstol=1e-14", " vntol=1e-7"))
+
 # The settled start-up can still be a few millivolts from rest, on VREF in the
 # 0.45 V range at fast_hot and on the OTA's high-gain nodes, while every other
 # DC solution of the circuit lies tenths of a volt away.
@@ -275,11 +283,20 @@ def run_hinted(name, title, circuit, control, damped, settle=SETTLE_CONTROL):
     if left_out:
         print(f"note: the Newton and AC run leaves out {len(left_out)} devices with every terminal on one net "
               f"({', '.join(left_out[:3])}{', ...' if len(left_out) > 3 else ''}); the settle keeps them")
-    write_deck(os.path.join(folder, f"{name}.sp"), title, signoff_includes(newton_netlist),
-               circuit + ".include nodeset.spice\n", control)
-    log = run_ngspice(folder, f"{name}.sp")
-    if "Transient op started" in log:
+    for attempt, relax in enumerate(RELAXED_OPTIONS, start=1):
+        deck = circuit
+        for strict in relax:
+            deck = deck.replace(strict, "")
+        write_deck(os.path.join(folder, f"{name}.sp"), title, signoff_includes(newton_netlist),
+                   deck + ".include nodeset.spice\n", control)
+        log = run_ngspice(folder, f"{name}.sp")
+        if "Transient op started" not in log:
+            break
+        print(f"note: attempt {attempt} fell back to a transient operating point")
+    else:
         raise RunError("ngspice fell back to a transient operating point")
+    if relax:
+        print(f"note: the Newton point came with {', '.join(option.strip() for option in relax)} left out")
     return folder, without_floating(hints, floating_nets(environment("SIGNOFF_NETLIST")))
 
 
