@@ -1596,6 +1596,25 @@ under every limit.
 
 TC_TABLE_PLACEHOLDER
 
+The injector failure that the limiter was once sized for ("Injector left
+half on at ff and -20 °C") did not return: at ff, 1.32 V and -20 °C KICK
+settles at 24 mV and FREE 3.6 mV under VDD (settled bench with
+``--at temp=-20``, cells of commit c46c308), and the first review's
+restarts with skewed sinks found no relaxation.
+
+With the new start-up the AC benches at fast_hot failed on their
+operating point. With GP damped, the amplifier now brings GP in at a few
+mV/us after the injector lets go, so VREF came down from 15 % over and
+still moved by 0.5 mV/us at the end of the 500 us settle, and the hints
+were off. The settle is now 1.2 ms, after which VREF moves by 10 uV/us.
+Newton still needs source stepping at fast_hot, as it always has (see
+"AC runs from a transient operating point"), and the first operating
+point then converged while the one that each AC analysis solves again,
+from the state that the first left behind, failed and fell back to a
+transient one. Each AC analysis is now preceded by ``reset``, so it
+solves its point as the first time, and the stb bench sets every probe
+again after the reset.
+
 Slow-ramp overshoot
 -------------------
 
@@ -1661,16 +1680,20 @@ off, and its share shows in the TC at fast_hot.
 Ramp and sag sweep after the start-up changes
 ---------------------------------------------
 
-``make ramps`` on commit ea93f18 (clean clone, schematic) starts both
+``make ramps`` on commit ebaf9f2 (clean clone, schematic) starts both
 ranges from ramps of 10 us to 10 ms and takes them through sags to 0.9,
-0.8, 0.7 and 0.6 V at the ten corners and crossings of the sweep. All 100
-nominal runs end at their own VREF. The slowest settling is 35.6 us after
-a 10 us ramp at slow_cold, and every sag is within 1 % when the supply is
-back. The highest peak is 7.7 % in the 0.75 V range after a 300 us ramp at
-ss_res_bcs_hot (40.2 % in the 0.45 V range before the servo bias watch),
-and the highest after a sag 5.7 %.
+0.8, 0.7 and 0.6 V at the ten corners and crossings of the sweep, and the
+slowest ramps and deepest sags over six seeds at three of them. It ends
+SIGNOFF PASS: all 100 nominal and 72 seeded runs end at their own VREF.
+The slowest settling is 35.4 us after a 10 us ramp at slow_cold, and every
+sag is within 1 % when the supply is back. Every peak stays under 10 %
+except after a 300 us ramp in the 0.45 V range at ss with 1.08 V and
+85 °C: 40.2 % with low-sheet rppd and 47.0 % with typical rppd (the case
+of step 5 of the start-up note, open). The highest peak after a sag is
+5.7 %, and the highest of the seeded runs 7.0 % (ss_res_bcs_hot, 1 ms
+ramp, seed 4).
 
-.. list-table:: Ramps: settling after the ramp ends (us) / peak over the final value, 0.75 / 0.45 V range (%)
+.. list-table:: Ramps: settling after the ramp ends (us) / peak over the final value, 0.75 / 0.45 V range (%), commit ebaf9f2
    :header-rows: 1
 
    * - Corner
@@ -1688,47 +1711,47 @@ and the highest after a sag 5.7 %.
      - 0.0 / 0.8 / 0.5
      - 0.0 / 0.4 / 0.5
    * - slow_cold
-     - 35.6 / 0.3 / 0.0
-     - 16.8 / 0.3 / 0.0
+     - 35.4 / 0.3 / 0.0
+     - 16.5 / 0.3 / 0.0
      - 0.0 / 0.3 / 0.4
      - 0.0 / 0.1 / 0.4
      - 0.0 / 0.0 / 0.4
      - 0.0 / 0.0 / 0.4
    * - fast_hot
      - 19.8 / 0.3 / 0.0
-     - 0.0 / 2.1 / 1.2
-     - 0.0 / 2.9 / 1.5
-     - 0.0 / 2.3 / 1.4
-     - 0.0 / 0.6 / 1.4
+     - 0.0 / 2.4 / 1.3
+     - 0.0 / 3.0 / 1.5
+     - 0.0 / 2.6 / 1.4
+     - 0.0 / 0.8 / 1.4
      - 0.0 / 0.0 / 1.1
    * - ff_res_wcs_low
-     - 25.6 / 0.2 / 0.0
-     - 0.0 / 0.7 / 0.6
+     - 25.5 / 0.2 / 0.0
+     - 0.0 / 0.6 / 0.5
      - 0.0 / 0.4 / 0.8
      - 0.0 / 0.2 / 0.7
-     - 0.0 / 0.0 / 0.7
+     - 0.0 / 0.0 / 0.6
      - 0.0 / 0.0 / 0.6
    * - ss_res_bcs_hot
-     - 30.0 / 0.2 / 0.0
+     - 29.6 / 0.2 / 0.0
      - 6.0 / 0.2 / 0.0
-     - 0.0 / 7.7 / 0.5
+     - 0.0 / 8.7 / 40.2
      - 0.0 / 5.3 / 0.4
-     - 0.0 / 2.3 / 0.4
-     - 0.0 / 0.9 / 0.3
+     - 0.0 / 2.4 / 0.4
+     - 0.0 / 1.0 / 0.3
    * - ss_low_cold
-     - 32.4 / 0.4 / 0.0
-     - 13.6 / 0.4 / 0.0
+     - 32.1 / 0.4 / 0.0
+     - 13.2 / 0.4 / 0.0
      - 0.0 / 0.3 / 0.4
      - 0.0 / 0.4 / 0.4
      - 0.0 / 0.3 / 0.4
      - 0.0 / 0.0 / 0.4
    * - ff_low_hot
-     - 26.0 / 0.3 / 0.0
-     - 0.6 / 1.7 / 1.3
-     - 0.0 / 2.1 / 1.5
-     - 0.0 / 2.1 / 1.4
-     - 0.0 / 0.6 / 1.3
-     - 0.0 / 0.0 / 1.1
+     - 26.1 / 0.3 / 0.0
+     - 0.6 / 1.9 / 1.1
+     - 0.0 / 2.2 / 1.5
+     - 0.0 / 2.3 / 1.4
+     - 0.0 / 0.8 / 1.3
+     - 0.0 / 0.1 / 1.1
    * - ff_res_wcs
      - 21.9 / 0.3 / 0.0
      - 0.0 / 1.0 / 0.6
@@ -1737,29 +1760,28 @@ and the highest after a sag 5.7 %.
      - 0.0 / 0.0 / 0.8
      - 0.0 / 0.0 / 0.7
    * - ss_res_bcs
-     - 26.8 / 0.5 / 0.0
-     - 4.2 / 0.5 / 0.0
-     - 0.0 / 1.3 / 0.5
+     - 26.7 / 0.5 / 0.0
+     - 3.9 / 0.5 / 0.0
+     - 0.0 / 1.4 / 0.5
      - 0.0 / 3.5 / 0.5
      - 0.0 / 4.3 / 0.5
      - 0.0 / 3.1 / 0.5
    * - ss_low_hot
-     - 33.6 / 0.3 / 0.0
-     - 10.2 / 0.2 / 0.0
-     - 0.0 / 5.9 / 0.6
+     - 33.4 / 0.3 / 0.0
+     - 10.3 / 0.3 / 0.0
+     - 0.0 / 6.6 / 47.0
      - 0.0 / 6.1 / 0.4
      - 0.0 / 2.8 / 0.4
-     - 0.0 / 1.1 / 0.4
+     - 0.0 / 1.2 / 0.4
 
 
-Of the 72 mismatch runs (six seeds at tt, slow_cold and ss_res_bcs_hot,
-ramps of 1 and 10 ms and sags to 0.8 and 0.6 V) 70 ended at their own VREF,
-the highest peak being 7.0 % (ss_res_bcs_hot, 1 ms ramp, seed 4). Two
-stopped with a timestep too small in Q1_1 during the sag to 0.6 V (tt seed
-1 and slow_cold seed 2), so the run ended SIGNOFF FAIL on those two
-undecided runs. Rerun with a 0.2 us maximum step (the deck's ``tran`` line
-changed in the run's clone), both ran through and ended at their VREF
-within 1 % when the supply was back. The sags deck keeps its step.
+An earlier run of the sweep on commit ea93f18, with the servo bias watch,
+had its highest peak at 7.7 % (the 300 us ramp at ss_res_bcs_hot in the
+0.75 V range). Two of its seeded sags to 0.6 V (tt seed 1, slow_cold
+seed 2) stopped with a timestep too small in Q1_1, and with a 0.2 us
+maximum step (the deck's ``tran`` line changed in the run's clone) both
+ran through and ended at their VREF. The run of commit ebaf9f2 had no such
+stop.
 
 TC per part
 -----------
