@@ -35,9 +35,9 @@ write settle.raw all
 # At fast_hot Newton always needs a continuation from the hints, and
 # whether ngspice's source stepping gets through turns on small things (the
 # Miller fault alone stopped it). Each retry leaves out strict options of
-# the bench deck. A point found so must still pass the hint and started
-# checks.
-RELAXED_OPTIONS = ((), (" gminsteps=0",), (" abstol=1e-14", " vntol=1e-7"),
+# the bench deck, gmin stepping last because it takes minutes there. A
+# point found so must still pass the hint and started checks.
+RELAXED_OPTIONS = ((), (" abstol=1e-14", " vntol=1e-7"), (" gminsteps=0",),
                    (" gminsteps=0", " abstol=1e-14", " vntol=1e-7"))
 
 # The settled start-up can still be a few millivolts from rest, on VREF in the
