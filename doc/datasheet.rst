@@ -507,6 +507,52 @@ on the schematic. The same run at tt with ``--schematic`` reads about
 rerun for this section, so ``doc/datasheet/figures.md`` does not hold
 these figures yet.
 
+Power-up and restarts
+---------------------
+
+The start-up injector pulls GP down until the sense unit carries about a
+quarter of I_P and then fades over a few microseconds. While the start-up
+forces the cascode gate CAS, the servo is held off. Below the supply range,
+while VDD is less than about 0.2 V above the core node A (about 0.8 V at
+tt and 0.9 V at slow_cold), the OTA cannot regulate and a clamp in the
+mirror holds VREF near VSS, so VREF rises to its value from below as the
+supply comes up. The ramp bench of the CI run named above gives the peak
+of VREF over its final value:
+
+.. list-table:: Peak over the final value, 0.75 / 0.45 V range
+   :header-rows: 1
+
+   * - Corner
+     - 10 us ramp
+     - EN low for 50 us, 200 us or 1 ms, worst
+     - 1 ms ramp
+   * - tt
+     - 0.44 / 0.00 %
+     - 0.44 / 0.00 %
+     - 1.23 / 1.89 %
+   * - slow_cold
+     - 0.26 / 0.00 %
+     - 0.26 / 0.00 %
+     - 0.61 / 1.83 %
+   * - fast_hot
+     - 0.27 / 0.00 %
+     - 0.35 / 0.00 %
+     - 2.64 / 2.77 %
+   * - ff_res_wcs (schematic)
+     - 0.20 / 0.00 %
+     - 0.20 / 0.00 %
+     - 0.16 / 0.64 %
+   * - ss_res_bcs_hot (schematic)
+     - 0.20 / 0.00 %
+     - 0.23 / 0.00 %
+     - 5.34 / 0.39 %
+
+Every restart ends at the VREF of the first start. One case is open: after
+a 300 us supply ramp at ss, 1.08 V and 85 °C, VREF peaks 40 to 47 % over
+its value in the 0.45 V range (``make ramps``, schematic), because the
+unbiased servo leaves CAS high while the core comes up. A reference buffer
+behind the cell must tolerate that peak at that corner.
+
 Curves
 ------
 

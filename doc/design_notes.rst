@@ -1589,12 +1589,39 @@ The 512 um² that left ISNK had drawn 1.5 nA at tt, 5.5 nA at fast_hot and
 (``signoff sim sweeps/velin_sweeps.toml settled --corner C``, schematic,
 replicas of each gate at its own drain voltage). VREF at tt rose from
 0.75024 V to 0.75138 V. The gate current had been cancelling part of the
-curvature at the hot end, so the TC moved where the review predicted; the
-table in the next paragraph gives it with the clamp in place. We did not
+curvature at the hot end, so the TC moved where the review predicted. The
+table gives it with the clamp in place. We did not
 recentre the split, because VREF stays inside every window and the TC
 under every limit.
 
-TC_TABLE_PLACEHOLDER
+.. list-table:: VREF and TC before (CI run of commit 40cb116) and after (tc runs of ``make datasheet`` at commit ebaf9f2), 0.75 / 0.45 V range
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - VREF at tt, 0.75 V range
+     - 0.75024 V
+     - 0.75138 V
+   * - TC at tt, extracted core
+     - 33.9 / 33.1 ppm/°C
+     - 38.7 / 37.9 ppm/°C
+   * - TC at slow_cold, extracted core
+     - 28.6 / 18.4 ppm/°C
+     - 28.1 / 18.2 ppm/°C
+   * - TC at fast_hot, extracted core
+     - 40.7 / 43.9 ppm/°C
+     - 53.0 / 56.6 ppm/°C
+   * - TC at ff_res_wcs, schematic
+     - 85.5 / 73.1 ppm/°C
+     - 92.4 / 77.5 ppm/°C
+   * - TC at ss_res_bcs_hot, schematic
+     - 72.0 / 83.1 ppm/°C
+     - 74.7 / 86.1 ppm/°C
+
+Without the clamp the TC at fast_hot read 55.7 / 60.7 ppm/°C (review of
+the clamp), so the gate current that left ISNK raised it by about
+15 ppm/°C and the clamp's leakage took back about 3.
 
 The injector failure that the limiter was once sized for ("Injector left
 half on at ff and -20 °C") did not return: at ff, 1.32 V and -20 °C KICK

@@ -26,56 +26,56 @@ Besides the transistor netlists, velin-ref has a Verilog-A model in `model/velin
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit 40cb116, with an empty HOME (21 min 2 s on eight cores shared with other runs). In every run velin_core is its layout extracted by Magic with wire capacitance, and the mirror, servo and start-up are schematics. signoff's table labels every row "on the schematic", although the velin_core in each run's netlist (its cells.spice) is the extraction. The specification's rows on the extracted core (TC, PSRR, phase margin and the TC stretch) are judged on it. The model row compares the Verilog-A model with that same circuit.
+The figures of the three corners come from one run of `.ci/run` on a fresh clone of commit ebaf9f2, with an empty HOME, on eight cores shared with other runs. That run stopped on the planted Miller fault, whose stb run at fast_hot fell back to a transient operating point, so the AC benches now retry their Newton point (commit 4ac2712), which changes no figure of a fault-free run. In every run velin_core is its layout extracted by Magic with wire capacitance, and the mirror, servo and start-up are schematics. signoff's table labels every row "on the schematic", although the velin_core in each run's netlist (its cells.spice) is the extraction. The specification's rows on the extracted core (TC, PSRR, phase margin and the TC stretch) are judged on it. The model row compares the Verilog-A model with that same circuit.
 
 | Row | Specification | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| VREF, 0.75 V range | 0.7425 to 0.7575 V at tt, 0.66 to 0.84 V | 0.75024 V | 0.79112 V | 0.70517 V | met |
-| VREF, 0.45 V range | 0.4455 to 0.4545 V at tt, 0.396 to 0.504 V | 0.44929 V | 0.47726 V | 0.42064 V | met |
-| TC, box method, 0.75 V range | ≤ 100 ppm/°C | 33.9 | 28.6 | 40.7 | met, extracted core |
-| TC, box method, 0.45 V range | ≤ 100 ppm/°C | 33.1 | 18.4 | 43.9 | met, extracted core |
-| TC at tt (stretch) | ≤ 40 ppm/°C | 33.9 | | | met, extracted core |
+| VREF, 0.75 V range | 0.7425 to 0.7575 V at tt, 0.66 to 0.84 V | 0.75138 V | 0.79141 V | 0.70795 V | met |
+| VREF, 0.45 V range | 0.4455 to 0.4545 V at tt, 0.396 to 0.504 V | 0.44997 V | 0.47743 V | 0.42237 V | met |
+| TC, box method, 0.75 V range | ≤ 100 ppm/°C | 38.7 | 28.1 | 53.0 | met, extracted core |
+| TC, box method, 0.45 V range | ≤ 100 ppm/°C | 37.9 | 18.2 | 56.6 | met, extracted core |
+| TC at tt (stretch) | ≤ 40 ppm/°C | 38.7 | | | met, extracted core |
 | VREF spread, 30 seeds | sigma/mean ≤ 1.5 % at tt | 1.13 % | | | met |
-| Low-voltage deviation, 30 seeds, worst | ≤ 1 % at slow_cold | | 0.050 % | | met |
-| PSRR at 1 kHz, worse range | ≥ 40 dB | 54.0 dB | 48.6 dB | 50.9 dB | met, extracted core |
-| Phase margin, amplifier loop | ≥ 50° | 62.1° | 65.0° | 59.1° | met, extracted core |
-| Start-up, 1 % of final | ≤ 100 us | 44.9 us | 49.7 us | 46.6 us | met |
-| Supply current | ≤ 12 uA at tt | 11.02 uA | | | met |
-| RSEL settling to 0.1 %, worse step (stretch) | ≤ 20 us | 21.8 us | 24.4 us | 20.4 us | missed, pending |
-| Model against transistors, -20 to 85 °C, both ranges | ≤ 1.5 mV | 0.026 mV | 0.016 mV | 0.122 mV | met |
+| Low-voltage deviation, 30 seeds, worst | ≤ 1 % at slow_cold | | 0.048 % | | met |
+| PSRR at 1 kHz, worse range | ≥ 40 dB | 55.0 dB | 48.6 dB | 51.1 dB | met, extracted core |
+| Phase margin, amplifier loop | ≥ 50° | 63.9° | 66.6° | 59.1° | met, extracted core |
+| Start-up, 1 % of final | ≤ 100 us | 34.5 us | 46.5 us | 30.7 us | met |
+| Supply current | ≤ 12 uA at tt | 11.25 uA | | | met |
+| RSEL settling to 0.1 %, worse step (stretch) | ≤ 20 us | 21.9 us | 24.4 us | 20.8 us | missed, pending |
+| Model against transistors, -20 to 85 °C, both ranges | ≤ 1.5 mV | 0.075 mV | 0.022 mV | 0.259 mV | met |
 
 The project adds its own rows, against 50°, 100 us or 10 %:
 
 | Row | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|
-| Phase margin, ctat loop | 86.2° | 86.8° | 85.6° | met |
-| Phase margin, cascode servo loop | 82.4° | 87.6° | 81.2° | met |
-| Restart after GP is held at VSS | 18.5 us | 18.5 us | 28.9 us | met |
-| Restart after EN goes high | 33.7 us | 40.4 us | 34.7 us | met |
-| Restart after a 10 us dip to 0.9 V | 21.5 us | 15.9 us | 17.6 us | met |
-| Restart after CAS is held at VDD | 19.4 us | 15.5 us | 25.0 us | met |
-| Worst of start-up and restarts, A sink 5.5 % strong | 47.0 us | 51.5 us | 48.8 us | met |
-| Worst of start-up and restarts, B sink 5.5 % strong | 47.4 us | 51.5 us | 49.8 us | met |
+| Phase margin, ctat loop | 85.8° | 86.5° | 85.0° | met |
+| Phase margin, cascode servo loop | 82.5° | 87.6° | 80.6° | met |
+| Restart after GP is held at VSS | 13.5 us | 13.2 us | 25.3 us | met |
+| Restart after EN goes high | 26.0 us | 37.9 us | 21.8 us | met |
+| Restart after a 10 us dip to 0.9 V | 22.1 us | 15.8 us | 17.0 us | met |
+| Restart after CAS is held at VDD | 25.1 us | 9.4 us | 12.0 us | met |
+| Worst of start-up and restarts, A sink 5.5 % strong | 36.7 us | 48.1 us | 32.1 us | met |
+| Worst of start-up and restarts, B sink 5.5 % strong | 38.1 us | 49.1 us | 32.9 us | met |
 | Settling after a 1 ms supply ramp ends, worse range | 0 us | 0 us | 0 us | met |
 | Settling after a slow sag to 0.8 V, worse range | 0 us | 0 us | 0 us | met |
-| Peak of VREF over its final value, 10 us and 1 ms ramps, worse range | 113.0 % | 111.6 % | 50.6 % | missed, pending |
-| Model VREF at 27 °C, 0.75 V range | 0.75025 V | | | met |
+| Peak of VREF over its final value, 10 us and 1 ms ramps and EN restarts, worse range | 1.89 % | 1.83 % | 2.77 % | met |
+| Model VREF at 27 °C, 0.75 V range | 0.7514 V | | | met |
 
-A settling time of 0 us means that VREF was already within 1 % of its final value when the supply ramp or the sag ended. The worst peaks come from the 10 us ramp in the 0.45 V range. The 1 ms ramp gives 7.7 / 33.0 % at tt, 7.1 / 43.2 % at slow_cold and 4.6 / 30.1 % at fast_hot (0.75 / 0.45 V range).
+A settling time of 0 us means that VREF was already within 1 % of its final value when the supply ramp or the sag ended. The peaks come from the 1 ms ramp in the 0.45 V range. After the 10 us ramp and after EN restarts from 50 us, 200 us and 1 ms low they are under 0.5 % in both ranges.
 
 Two crossings of the ranges run in CI as their own configuration (schematic throughout), both at 1.08 V:
 
 | Row | ff, high-sheet rppd, 27 °C | ss, low-sheet rppd, 85 °C |
 |---|---|---|
-| VREF, 0.75 / 0.45 V range | 0.67084 / 0.40464 V | 0.83389 / 0.49819 V |
-| TC, box method, 0.75 / 0.45 V range | 85.5 / 73.1 ppm/°C | 72.0 / 83.1 ppm/°C |
-| PSRR at 1 kHz, worse range, 10 mismatch samples | 48.4 to 49.1 dB | 44.6 to 48.1 dB |
-| Phase margin, amplifier and servo loops | 64.9° and 82.4° | 60.5° and 81.7° |
-| Start-up, 1 % of final | 48.7 us | 50.2 us |
+| VREF, 0.75 / 0.45 V range | 0.67353 / 0.40627 V | 0.83447 / 0.49855 V |
+| TC, box method, 0.75 / 0.45 V range | 92.4 / 77.5 ppm/°C | 74.7 / 86.1 ppm/°C |
+| Start-up, 1 % of final | 36.0 us | 40.1 us |
 | Settling after a 1 ms ramp and after a slow sag | 0 and 0 us | 0 and 0 us |
-| Peak of VREF over its final value, worse range | 88.7 %, missed | 14.6 %, missed |
+| Peak of VREF over its final value, worse range | 0.64 %, met | 5.34 %, met |
 
-All four planted faults are caught: the 1:7 Q2 array by vref_tt (0.72283 V) and by the model's VREF (0.72284 V), the Miller capacitor at a tenth by pm (-33.1° to -13.7°), and a shorted R1 unit in the drawn core by the core's resistor-ratio row. velin_core ends SIGNOFF PASS. velin and velin_crossings end SIGNOFF OPEN, with the start-up overshoot as their only failing row, and it stands in `signoff/pending` with the RSEL stretch row. CI prints that list at its end.
+VREF, start-up and the peaks come from `signoff sim signoff/velin_crossings.toml ramp startup rsel` on the cells of commit c46c308, whose start-up differs from the landed one only in the power-down pull-up of the servo hold. The TC comes from the tc_crossings run of `make datasheet` at commit ebaf9f2.
+
+The planted faults: the 1:7 Q2 array moves vref_tt and the model's VREF, the Miller capacitor at a tenth must fail pm at every corner, and a shorted R1 unit in the drawn core fails the core's resistor-ratio row. `signoff/pending` holds the RSEL stretch row and the open 300 us ramp case, and CI prints that list at its end.
 
 The datasheet (`doc/datasheet.rst`) adds the curves, the noise, the power-down current, the supply current against VDD, VREF against the load and the per-part figures over mismatch samples.
 
