@@ -22,12 +22,14 @@ DAMPED = {"stb": [("gp", "vdd")], "psrr": [("gp_low", "vdd_low"), ("gp_high", "v
 
 # With GP damped the amplifier brings GP in at a few mV/us once the
 # injector lets go at a quarter of I_P, so VREF comes down from 15 % over its
-# value at fast_hot and is within 0.1 mV only after about 1 ms.
+# value at fast_hot and is within 0.1 mV only after about 1 ms. The step is
+# capped at 0.2 us, because ngspice otherwise takes a fiftieth of the 2 us
+# output window (40 ns) as its largest step over the whole settle.
 SETTLE_CONTROL = """\
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-tran 200n 1.2m 1.198m
+tran 200n 1.2m 1.198m 200n
 write settle.raw all
 .endc
 """
