@@ -24,11 +24,13 @@ RLOAD_LOW vref_low 0 1meg
 CLOAD_HIGH vref_high 0 10p
 RLOAD_HIGH vref_high 0 1meg
 
+* Steps of at most 0.2 us: with 0.5 us, seeded sags at slow_cold stopped
+* on a timestep too small in a Q1 device as the core came back.
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(vref_low) v(xdut_low.b) v(xdut_low.xcore.xptat.c) v(xdut_low.xcore.xptat_c) v(vref_high) v(xdut_high.b) v(xdut_high.xcore.xptat.c) v(xdut_high.xcore.xptat_c)
-tran 500n 1.7m
+tran 200n 1.7m
 write sags.raw
 .endc
 .end
