@@ -551,6 +551,21 @@ circuit with 196 npn13G2 devices per copy, and the raw file keeps every one.
   node 41.6 us into the run, and the run stopped with "timestep too
   small". 200 ns is kept.
 
+After the start-up changes the CI run of commit 8687156 took 46 minutes on
+eight cores that it shared with other runs. The AC benches' settle had
+grown to 1.2 ms, and its output window is the last 2 us, from which
+ngspice takes its largest step (a fiftieth of the window, 40 ns) unless it
+is told otherwise. The psrr settle at fast_hot alone ran 11 minutes. The
+settle now takes steps of at most 200 ns, like the other benches. On the
+working copy with the cascode release (attempt 5 of "Overshoot after a
+300 us ramp") the psrr and stb figures at fast_hot came out the same to
+the last printed digit with either step, and the psrr settle took 110 s
+on a loaded machine.
+The CI run of commit 0f864bc, with the capped settle, took 25 minutes on
+eight cores with no other run. Its psrr settle at fast_hot took 113 s, and
+the longest bench is now the ramp bench on the extracted core (752 s at
+fast_hot), which sets the length of the velin configuration.
+
 Planted faults that broke each other's build
 --------------------------------------------
 
@@ -1538,7 +1553,8 @@ restarts (extracted core) unless stated.
    back to a transient one), while either alone converged. The AC benches
    refuse a transient operating point (see "AC runs from a transient
    operating point"), so the watch was taken out again (commit after
-   ea93f18) and the 300 us case is open, in the pending list.
+   ea93f18) and the 300 us case is open (see "Overshoot after a 300 us
+   ramp").
 
 With the low-supply clamp of the next note as well, the ramp bench
 (``signoff sim signoff/velin.toml ramp --corner C``, extracted core at the
@@ -1716,7 +1732,7 @@ The slowest settling is 35.4 us after a 10 us ramp at slow_cold, and every
 sag is within 1 % when the supply is back. Every peak stays under 10 %
 except after a 300 us ramp in the 0.45 V range at ss with 1.08 V and
 85 °C: 40.2 % with low-sheet rppd and 47.0 % with typical rppd (the case
-of step 5 of the start-up note, open). The highest peak after a sag is
+of step 5 of the start-up note, open, see "Overshoot after a 300 us ramp"). The highest peak after a sag is
 5.7 %, and the highest of the seeded runs 7.0 % (ss_res_bcs_hot, 1 ms
 ramp, seed 4).
 
@@ -1809,6 +1825,77 @@ seed 2) stopped with a timestep too small in Q1_1, and with a 0.2 us
 maximum step (the deck's ``tran`` line changed in the run's clone) both
 ran through and ended at their VREF. The run of commit ebaf9f2 had no such
 stop.
+
+Overshoot after a 300 us ramp
+-----------------------------
+
+After a 300 us supply ramp to 1.08 V at ss and 85 °C, VREF peaks 47.0 %
+over its value in the 0.45 V range with typical rppd and 40.2 % with
+low-sheet rppd (``make ramps`` at commit ebaf9f2). We traced the
+typical-rppd case with every node saved (the ramps deck of
+``sweeps/velin_ramps.toml`` run by hand on the cells of commit 8687156):
+
+- KICK never rose above 0.15 V on this ramp, because the sense current
+  pulled it down as fast as its weak pull-up raised it, so neither the
+  injector nor XKC acted. FREE stayed high, and the servo, with IBIAS at 40
+  to 120 mV, left CAS about 0.3 V under VDD (0.485 V at VDD = 0.78 V).
+- The core came up by itself between 215 and 230 us, at VDD = 0.78 to
+  0.83 V. With CAS that high the cascodes starved the core units, B stayed
+  under A and the OTA took GP down to 0.33 V to make up for them. The
+  output units have no cascode, so VREF reached 0.716 V at 232 us (+47 %)
+  before the servo, biased by then, had slewed CAS down to 0.20 V.
+
+Every attempt was judged on the 300 us ramp at ss_low_hot and
+ss_res_bcs_hot in the 0.45 V range, on working copies:
+
+1. The servo bias watch of step 5 of "Start-up released by the sense
+   current" (NOBIAS holds CAS low with XBC and the servo off with XFB until
+   IBIAS carries its current): 0.5 %, taken out because the stb bench then
+   found no operating point at fast_hot.
+2. The same watch again, now that the AC benches retry their Newton point
+   (commit 4ac2712): all four attempts of the stb bench at fast_hot still
+   fell back to a transient operating point.
+3. The watch without XFB, so that it only holds CAS: the stb bench at
+   fast_hot converged, but the peak read 44.6 % at ss_low_hot and 36.3 %
+   at ss_res_bcs_hot. Holding the servo off is what cured the case, and
+   only the watch with that hold stopped Newton.
+4. A PTAT share of the servo's bias, a 1/8 um PMOS on GP into IBIAS, so
+   that the servo is biased as soon as the units conduct: 42.3 % at
+   ss_low_hot and 3.2 % at ss_res_bcs_hot, and up to 44.5 % and 16.0 % over
+   six seeds. At ss_low_hot the core still came up before the servo had
+   slewed CAS down.
+5. XCD, a 0.5/16 um NMOS from CAS to VSS with its gate on A, which pulls
+   CAS down once A carries a V_BE: 0.56 % at ss_low_hot and 0.51 % at
+   ss_res_bcs_hot, at most 0.79 % over six seeds, and at most 3.4 % in
+   every run of ``make ramps`` that ran through (commit f8287eb, on a
+   branch). Its reviewer broke it
+   (design review). XCD carries 0.72 uA at tt and 0.96 uA at slow_cold,
+   because A is higher in operation than at the start, and the servo's
+   XM6 must supply it. Its g_m rose about tenfold and lifted a loop-gain
+   peak near 6.3 MHz above unity at slow_cold: the servo margin read
+   -52.4°, and a 10 us start-up with 2 ns steps ended in a limit cycle of
+   123 mV p-p on CAS. The supply current at tt read 11.97 uA, and 10 of 30
+   mismatch parts drew more than 12 uA.
+6. XCD weakened by stacking 4, 8 and 16 copies: 180, 90 and 45 nA at tt,
+   but 8.4, 17.8 and 27.1 % at ss_low_hot. The current that cures the case
+   and the current that the servo can carry in operation are a decade
+   apart, because a device on A is stronger in operation than at the
+   start.
+
+None of these is in the cell. A cure must act only while the servo is
+unbiased and hold the servo off as well, which is attempt 1, and that
+needs an operating point that the AC benches can find at fast_hot. The
+case is open and stands in the pending list with its figure.
+
+The same mechanism shows in cases that the review of XCD ran on the
+landed cells (commit 8687156): at slow_cold an EN rise over 1 ms took VREF
+to 1.039 V (+31 %) in the 0.75 V range and 1.007 V (+111 %) in the 0.45 V
+range, with CAS at 0.696 V, A at 0.46 V and GP at 0.497 V at 650 us, and
+the EN fall over 1 ms peaked at 0.937 V (+18 %). At ss_low_hot a sag to
+0.8 V with a 10 us return peaked at 26.0 % and a 100 us dip to 0.9 V at
+17.4 %. Every one of them ended at its VREF. With XCD the EN edges read
+0.0 % and the two dips 8.4 and 8.1 %, which confirms the mechanism. They
+are open with the 300 us case.
 
 TC per part
 -----------

@@ -451,3 +451,83 @@ at most 4.90 %, all ending at their value. Not run: PSRR and rsel with the
 clamp, sags at ss_low_cold and ff_low_hot, seeded 1 ms and 10 ms ramps at
 slow_cold and ss_res_bcs_hot, a supply held at 0.8 to 0.95 V, and supply
 steps.
+
+The cascode release XCD (design notes, "Overshoot after a 300 us ramp",
+attempt 5, commit f8287eb on a branch) had its own reviewer, who had no
+part in it. The review ran ramps of 10 us to 10 ms at tt and slow_cold and
+of 150 us to 1 ms at ss_low_hot and ss_res_bcs_hot with six seeds on the
+300 us and 1 ms ramps, sags to 0.9 to 0.6 V at slow_cold and ss_low_hot,
+fast dips, EN low for 100 ns to 1 ms, a late EN and EN edges of 100 us
+and 1 ms, the settled servo error, stb and psrr at the three corners, stb
+at both crossings and psrr at the hot crossing over ten seeds. It ran
+the landed cells of commit 8687156 beside XCD on the cases whose figure
+moved, except one deck of EN edges that it stopped. XCD did not land, and
+the rows marked "Landed cells" stand against the cell as it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With XCD the cascode servo oscillates at 6.3 MHz at slow_cold. The
+       servo margin reads -52.4° (87.6° without XCD) and -31.7° at 1.2 V,
+       because the loop gain comes back through unity between 5.9 and
+       8.1 MHz. A 10 us start-up with 2 ns steps ends in a limit cycle of
+       123 mV p-p on CAS and 1.1 mV on VREF. XCD's 0.96 uA flows through
+       XM6_1/2, which carried 98 nA before.
+     - Critical
+     - XCD taken out. Weaker stacks no longer cure the 300 us ramp
+       (attempt 6).
+     - servo_pm at slow_cold
+   * - With XCD the supply current at tt reads 11.97 uA (11.25 uA without),
+       and 10 of 30 mismatch parts draw more than 12 uA.
+     - Serious
+     - XCD taken out.
+     - idd at tt
+   * - With XCD, DB sits 1.2 to 1.6 mV under VREF in the 0.75 V range
+       (within 0.3 mV without), and the PSRR at the hot crossing over ten
+       seeds falls to 41.4 to 46.8 dB (42.9 to 47.3 dB without).
+     - Serious
+     - XCD taken out.
+     - crossing_psrr over 10 samples, servo_error of the settled bench
+   * - With XCD the stb bench at fast_hot finds its Newton point only on
+       its last retry, and psrr on its second.
+     - Moderate
+     - XCD taken out.
+     - stb and psrr at fast_hot
+   * - Landed cells, slow_cold: an EN rise over 1 ms takes VREF to 1.039 V
+       (+31 %) in the 0.75 V range and 1.007 V (+111 %) in the 0.45 V
+       range, with CAS at 0.696 V and GP at 0.497 V at 650 us. The EN fall
+       over 1 ms peaks at 0.937 V (+18 %). Both end at their VREF.
+     - Serious
+     - Open. The unbiased servo leaves CAS high while the core comes up,
+       as after the 300 us ramp. XCD cured it (0.0 %).
+     - the pending list, hand decks of the review
+   * - Landed cells, ss_low_hot: a sag to 0.8 V with a 10 us return peaks
+       at 26.0 % and a 100 us dip to 0.9 V at 17.4 %, both ending at their
+       VREF.
+     - Moderate
+     - Open, same mechanism. XCD gave 8.4 and 8.1 %.
+     - the pending list, hand decks of the review
+   * - With XCD, at slow_cold an EN rise over 100 us after a 1 ms EN fall
+       takes VREF to 0.538 V (+12.7 %) in the 0.45 V range while the
+       railed-GP watch trips. The landed cells read 0.0 % on that rise.
+     - Moderate
+     - XCD taken out.
+     - hand decks of the review
+   * - The 300 us ramp of the clamp's review (above).
+     - Serious
+     - XCD brought it to 0.56 % at ss_low_hot and 0.51 % at ss_res_bcs_hot
+       (at most 0.79 % over six seeds), but was taken out for the rows
+       above. Open.
+     - ``make ramps``, the pending list
+
+Cases that held with XCD: every ramp, sag, dip and EN case ended at its
+value, the slowest settling 40.6 us after a late EN at ss_low_hot, and
+the amplifier loop's margin and the PSRR at the three corners moved by at
+most 1° and 0.5 dB. Not run: rsel, the restart, skew and ramp benches on
+the extracted core, tc, noise, ramps at the ff corners, seeded 3 ms and
+10 ms ramps, and stb over mismatch.

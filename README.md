@@ -26,7 +26,7 @@ Besides the transistor netlists, velin-ref has a Verilog-A model in `model/velin
 
 ## Results
 
-The figures of the three corners come from one run of `.ci/run` on a fresh clone of commit ebaf9f2, with an empty HOME, on eight cores shared with other runs. That run stopped on the planted Miller fault, whose stb run at fast_hot fell back to a transient operating point, so the AC benches now retry their Newton point (commit 4ac2712), which changes no figure of a fault-free run. In every run velin_core is its layout extracted by Magic with wire capacitance, and the mirror, servo and start-up are schematics. signoff's table labels every row "on the schematic", although the velin_core in each run's netlist (its cells.spice) is the extraction. The specification's rows on the extracted core (TC, PSRR, phase margin and the TC stretch) are judged on it. The model row compares the Verilog-A model with that same circuit.
+The figures come from one run of `.ci/run` on a fresh clone of commit 0f864bc, with an empty HOME, on eight cores with no other run. It took 25 minutes, and every configuration ended SIGNOFF PASS. In every run velin_core is its layout extracted by Magic with wire capacitance, and the mirror, servo and start-up are schematics. signoff's table labels every row "on the schematic", although the velin_core in each run's netlist (its cells.spice) is the extraction. The specification's rows on the extracted core (TC, PSRR, phase margin and the TC stretch) are judged on it. The model row compares the Verilog-A model with that same circuit.
 
 | Row | Specification | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -69,13 +69,13 @@ Two crossings of the ranges run in CI as their own configuration (schematic thro
 |---|---|---|
 | VREF, 0.75 / 0.45 V range | 0.67353 / 0.40627 V | 0.83447 / 0.49855 V |
 | TC, box method, 0.75 / 0.45 V range | 92.4 / 77.5 ppm/°C | 74.7 / 86.1 ppm/°C |
+| PSRR at 1 kHz, worse range, 10 mismatch parts | 49.6 to 50.1 dB | 42.9 to 47.3 dB |
+| Phase margin, amplifier / servo loop | 66.2° / 82.4° | 62.4° / 81.8° |
 | Start-up, 1 % of final | 36.0 us | 40.1 us |
 | Settling after a 1 ms ramp and after a slow sag | 0 and 0 us | 0 and 0 us |
 | Peak of VREF over its final value, worse range | 0.64 %, met | 5.34 %, met |
 
-VREF, start-up and the peaks come from `signoff sim signoff/velin_crossings.toml ramp startup rsel` on the cells of commit c46c308, whose start-up differs from the landed one only in the power-down pull-up of the servo hold. The TC comes from the tc_crossings run of `make datasheet` at commit ebaf9f2.
-
-The planted faults: the 1:7 Q2 array moves vref_tt and the model's VREF, the Miller capacitor at a tenth must fail pm at every corner, and a shorted R1 unit in the drawn core fails the core's resistor-ratio row. `signoff/pending` holds the RSEL stretch row and the open 300 us ramp case, and CI prints that list at its end.
+The planted faults: the 1:7 Q2 array moves vref_tt and the model's VREF, the Miller capacitor at a tenth must fail pm at every corner, and a shorted R1 unit in the drawn core fails the core's resistor-ratio row. Each fault is caught in the CI run above. `signoff/pending` holds the RSEL stretch row and two open start-up cases outside CI: VREF peaks 40 to 47 % over its value after a 300 us supply ramp at ss, 1.08 V and 85 °C, and up to 111 % after an EN edge of 1 ms at slow_cold, because the unbiased servo leaves CAS high while the core comes up (design notes, "Overshoot after a 300 us ramp"). CI prints that list at its end.
 
 The datasheet (`doc/datasheet.rst`) adds the curves, the noise, the power-down current, the supply current against VDD, VREF against the load and the per-part figures over mismatch samples.
 
