@@ -98,12 +98,13 @@ resistors and the transistors pull VREF furthest apart.
 Characteristics
 ---------------
 
-The figures come from the CI run on a fresh clone of commit 40cb116
+The figures come from the CI run on a fresh clone of commit 0f864bc
 (``.ci/run``, which calls ``signoff run`` on every configuration). The
 three corners run the extracted velin_core with the mirror, servo and
-start-up as schematics. The two crossings run every block as a schematic.
-TC and supply rejection at each corner also appear in the plots below,
-which come from the datasheet runs.
+start-up as schematics. The two crossings run every block as a schematic,
+and their PSRR is given over the ten mismatch parts that CI runs at each
+of them. TC and supply rejection at each corner also appear in the plots
+below, which come from the datasheet runs.
 
 .. list-table::
    :header-rows: 1
@@ -117,67 +118,67 @@ which come from the datasheet runs.
      - ss_res_bcs_hot
    * - VREF, 0.75 V range
      - 0.7425 to 0.7575 V at tt, 0.66 to 0.84 V
-     - 0.75024 V
-     - 0.79112 V
-     - 0.70517 V
-     - 0.67084 V
-     - 0.83389 V
+     - 0.75138 V
+     - 0.79141 V
+     - 0.70795 V
+     - 0.67353 V
+     - 0.83447 V
    * - VREF, 0.45 V range
      - 0.4455 to 0.4545 V at tt, 0.396 to 0.504 V
-     - 0.44929 V
-     - 0.47726 V
-     - 0.42064 V
-     - 0.40464 V
-     - 0.49819 V
+     - 0.44997 V
+     - 0.47743 V
+     - 0.42237 V
+     - 0.40627 V
+     - 0.49855 V
    * - TC, box method, -20 to 85 °C, 0.75 V range
      - 100 ppm/°C (40 at tt, stretch)
-     - 33.9
-     - 28.6
-     - 40.7
-     - 85.5
-     - 72.0
+     - 38.7
+     - 28.1
+     - 53.0
+     - 92.4
+     - 74.7
    * - TC, box method, -20 to 85 °C, 0.45 V range
      - 100 ppm/°C
-     - 33.1
-     - 18.4
-     - 43.9
-     - 73.1
-     - 83.1
+     - 37.9
+     - 18.2
+     - 56.6
+     - 77.5
+     - 86.1
    * - PSRR at 1 kHz, worse range
      - 40 dB minimum
-     - 54.0 dB
+     - 55.0 dB
      - 48.6 dB
-     - 50.9 dB
-     - 48.4 to 49.1 dB (10 parts)
-     - 44.6 to 48.1 dB (10 parts)
+     - 51.1 dB
+     - 49.6 to 50.1 dB (10 parts)
+     - 42.9 to 47.3 dB (10 parts)
    * - Phase margin, amplifier loop
      - 50° minimum
-     - 62.1°
-     - 65.0°
+     - 63.9°
+     - 66.6°
      - 59.1°
-     - 64.9°
-     - 60.5°
+     - 66.2°
+     - 62.4°
    * - Phase margin, cascode servo loop
      - 50° minimum
-     - 82.4°
+     - 82.5°
      - 87.6°
-     - 81.2°
+     - 80.6°
      - 82.4°
-     - 81.7°
+     - 81.8°
    * - Phase margin, ctat loop
      - 50° minimum
-     - 86.2°
-     - 86.8°
-     - 85.6°
-     - 88.4°
-     - 86.4°
+     - 85.8°
+     - 86.5°
+     - 85.0°
+     - 87.9°
+     - 86.0°
    * - Start-up to 1 % from a 10 us supply ramp
      - 100 us
-     - 44.9 us
-     - 49.7 us
-     - 46.6 us
-     - 48.7 us
-     - 50.2 us
+     - 34.5 us
+     - 46.5 us
+     - 30.7 us
+     - 36.0 us
+     - 40.1 us
    * - Settling after a 1 ms supply ramp ends, and after a slow sag to 0.8 V
      - 100 us
      - 0 / 0 us
@@ -185,46 +186,39 @@ which come from the datasheet runs.
      - 0 / 0 us
      - 0 / 0 us
      - 0 / 0 us
-   * - Peak of VREF over its final value, 10 us ramp, 0.75 / 0.45 V range
-     - 10 % (missed)
-     - 50.5 / 113.0 %
-     - 31.8 / 111.6 %
-     - 30.3 / 50.6 %
-     - 48.2 / 88.7 %
-     - 0.0 / 14.6 %
-   * - Peak of VREF over its final value, 1 ms ramp, 0.75 / 0.45 V range
-     - 10 % (missed)
-     - 7.7 / 33.0 %
-     - 7.1 / 43.2 %
-     - 4.6 / 30.1 %
-     - 0.5 / 0.6 %
-     - 5.3 / 0.4 %
+   * - Peak of VREF over its final value, 10 us and 1 ms ramps and EN restarts, worse range
+     - 10 %
+     - 1.89 %
+     - 1.83 %
+     - 2.77 %
+     - 0.64 %
+     - 5.34 %
    * - RSEL settling to 0.1 %, to 0.45 V / to 0.75 V
      - 20 us (stretch)
-     - 11.8 / 21.8 us
-     - 8.9 / 24.4 us
-     - 11.2 / 20.4 us
-     - 9.9 / 28.7 us
-     - 13.4 / 18.6 us
+     - 12.2 / 21.9 us
+     - 8.4 / 24.4 us
+     - 11.9 / 20.8 us
+     - 10.2 / 28.7 us
+     - 13.5 / 18.9 us
    * - Supply current
      - 12 uA at tt
-     - 11.02 uA
+     - 11.25 uA
      -
      -
      -
      -
    * - Model against transistors, -20 to 85 °C, both ranges
      - 1.5 mV
-     - 0.026 mV
-     - 0.016 mV
-     - 0.122 mV
+     - 0.075 mV
+     - 0.022 mV
+     - 0.259 mV
      -
      -
 
 A settling time of 0 us means that VREF was already within 1 % of its
-final value when the ramp or the sag ended. The peak rows are the
-project's startup_overshoot row, which misses at every corner and
-crossing and stands in the pending list.
+final value when the ramp or the sag ended. The peak row is the project's
+startup_overshoot row. Its peaks come from the 1 ms ramp, and the section
+on power-up gives them by event.
 
 Mismatch, from the same CI run (30 samples, seeds 1 to 30) and from
 ``make mismatch`` (300 samples, seeds 1 to 300, commit dea49b5):
@@ -242,12 +236,12 @@ Mismatch, from the same CI run (30 samples, seeds 1 to 30) and from
      - 1.19 % (0.72278 to 0.77821 V)
    * - Worst deviation at 1.08 V from VREF at 1.2 V, slow_cold
      - 1 %
-     - 0.050 %
+     - 0.048 %
      - 0.058 %
 
 Every sample starts at 1.08 V at slow_cold. The 300-sample figures are
 from the circuit of commit dea49b5, before the servo and start-up changes
-of commit 40cb116, and were not run again.
+of commits 40cb116 to 4ac2712, and were not run again.
 
 Parts over mismatch
 -------------------
@@ -302,8 +296,8 @@ At the two crossings the window rows are judged on the nominal part. Over
 
 The TC of a part moves with PTAT-shaped mismatch (the bipolar ratio, the
 A and B units and their sinks). Over 30 parts per corner (``make
-tc-mismatch`` at commit 40cb116, seeds 1 to 30, schematic, box method over
--20 to 85 °C), in ppm/°C:
+tc-mismatch`` at commit 4baaa92, whose cells are the landed ones, seeds 1
+to 30, schematic, box method over -20 to 85 °C), in ppm/°C:
 
 .. list-table::
    :header-rows: 1
@@ -316,44 +310,45 @@ tc-mismatch`` at commit 40cb116, seeds 1 to 30, schematic, box method over
      - Parts over 100
    * - tt
      - 0.75 V / 0.45 V
-     - 33.3 / 32.5
-     - 42.3 / 36.0
-     - 104.1 / 86.3
-     - 1 / 0
+     - 38.1 / 37.3
+     - 46.1 / 42.1
+     - 99.4 / 92.2
+     - 0 / 0
    * - slow_cold
      - 0.75 V / 0.45 V
-     - 29.1 / 18.9
-     - 38.2 / 25.8
-     - 111.8 / 58.3
+     - 28.7 / 18.6
+     - 38.8 / 29.7
+     - 109.9 / 66.7
      - 1 / 0
    * - fast_hot
      - 0.75 V / 0.45 V
-     - 40.0 / 43.2
-     - 50.0 / 45.6
-     - 116.7 / 107.0
-     - 1 / 1
+     - 52.4 / 55.9
+     - 59.7 / 58.4
+     - 112.0 / 116.3
+     - 2 / 2
    * - ff_res_wcs
      - 0.75 V / 0.45 V
-     - 85.5 / 73.1
-     - 89.8 / 71.4
-     - 216.1 / 130.5
-     - 11 / 4
+     - 92.4 / 77.5
+     - 93.4 / 74.6
+     - 213.7 / 150.4
+     - 10 / 6
    * - ss_res_bcs_hot
      - 0.75 V / 0.45 V
-     - 72.0 / 83.1
-     - 73.1 / 83.5
-     - 139.7 / 139.9
-     - 6 / 7
+     - 74.7 / 86.1
+     - 76.2 / 88.9
+     - 143.2 / 143.8
+     - 6 / 12
 
 The nominal figures here are the schematic's. The extracted core gives
-33.9, 28.6 and 40.7 ppm/°C at the three corners (table above). A trim of
+38.7, 28.1 and 53.0 ppm/°C at the three corners (table above). A trim of
 the PTAT share is the planned cure for the parts over the limit.
 
-The PSRR at 1 kHz holds over 10 parts at each crossing, 48.4 to 49.1 dB at
-ff_res_wcs and 44.6 to 48.1 dB at ss_res_bcs_hot (the CI run above), and
-the amplifier loop's margin over 10 parts reads 64.3 to 65.4° and 60.3 to
-61.0° there (``signoff sim signoff/velin_crossings.toml stb --samples 10``
-on the cells of commit 40cb116).
+The PSRR at 1 kHz holds over 10 parts at each crossing, 49.6 to 50.1 dB
+at ff_res_wcs and 42.9 to 47.3 dB at ss_res_bcs_hot (the CI run above).
+On the cells of commit 40cb116, before the start-up changes, the amplifier
+loop's margin over 10 parts read 64.3 to 65.4° and 60.3 to 61.0° there
+(``signoff sim signoff/velin_crossings.toml stb --samples 10``), and it was
+not run over parts again.
 
 Output load
 -----------
@@ -370,17 +365,17 @@ table below shows.
 
 The load bench (``benches/load.sp``) places one velin_ref per load and
 range, starts every copy from the 10 us supply ramp and reads VREF at the
-end of 300 us. We ran ``signoff sim sweeps/velin_datasheet.toml load
---corner C --out build/runs/load_C`` for each of the five corners at
-commit 155fac9. velin_core is the extracted core at every corner, the
+end of 300 us. The figures come from the load run of ``make datasheet``
+at commit 0f864bc. velin_core is the extracted core at every corner, the
 crossings included, and the mirror, servo and start-up are schematics.
 The output resistance R_o is derived from VREF at 900 kΩ and 1.1 MΩ by the
 Norton model, VREF = I_N (R_o ∥ R_L). The same model predicts VREF with
 10 pF only and with 500 kΩ within 0.7 mV at every corner. With 1 MΩ the
 copies give the VREF of the CI run at tt, slow_cold and fast_hot. At the
-crossings they read up to 0.6 mV above it, because CI runs the crossings
-on the schematic. The same run at tt with ``--schematic`` reads about
-0.5 mV lower at every load (0.7373 V at 900 kΩ) and gives the same R_o.
+crossings they read up to 0.7 mV above it, because CI runs the crossings
+on the schematic. At commit 155fac9 the same bench at tt with
+``--schematic`` read about 0.5 mV lower at every load and gave the same
+R_o.
 
 .. list-table::
    :header-rows: 1
@@ -396,116 +391,115 @@ on the schematic. The same run at tt with ``--schematic`` reads about
      - R_o ∥ 1 MΩ
    * - tt
      - 0.75 V
-     - 0.8846 V
-     - 0.6513 V
-     - 0.7378 V
-     - 0.7502 V
-     - 0.7607 V
+     - 0.8859 V
+     - 0.6523 V
+     - 0.7389 V
+     - 0.7514 V
+     - 0.7619 V
      - 179.0 kΩ
      - 151.8 kΩ
    * - tt
      - 0.45 V
-     - 0.4938 V
-     - 0.4122 V
-     - 0.4448 V
-     - 0.4493 V
-     - 0.4530 V
+     - 0.4945 V
+     - 0.4128 V
+     - 0.4455 V
+     - 0.4500 V
+     - 0.4537 V
      - 99.0 kΩ
      - 90.1 kΩ
    * - slow_cold
      - 0.75 V
-     - 0.9458 V
-     - 0.6800 V
-     - 0.7770 V
-     - 0.7911 V
-     - 0.8031 V
+     - 0.9462 V
+     - 0.6803 V
+     - 0.7773 V
+     - 0.7914 V
+     - 0.8033 V
      - 195.5 kΩ
      - 163.5 kΩ
    * - slow_cold
      - 0.45 V
-     - 0.5285 V
-     - 0.4350 V
-     - 0.4722 V
-     - 0.4773 V
-     - 0.4815 V
+     - 0.5287 V
+     - 0.4352 V
+     - 0.4723 V
+     - 0.4774 V
+     - 0.4817 V
      - 107.5 kΩ
      - 97.1 kΩ
    * - fast_hot
      - 0.75 V
-     - 0.8200 V
-     - 0.6185 V
-     - 0.6944 V
-     - 0.7052 V
-     - 0.7143 V
-     - 162.9 kΩ
-     - 140.1 kΩ
+     - 0.8232 V
+     - 0.6210 V
+     - 0.6971 V
+     - 0.7080 V
+     - 0.7171 V
+     - 162.8 kΩ
+     - 140.0 kΩ
    * - fast_hot
      - 0.45 V
-     - 0.4587 V
-     - 0.3884 V
-     - 0.4168 V
-     - 0.4206 V
-     - 0.4238 V
+     - 0.4606 V
+     - 0.3900 V
+     - 0.4185 V
+     - 0.4224 V
+     - 0.4256 V
      - 90.5 kΩ
      - 83.0 kΩ
    * - ff_res_wcs
      - 0.75 V
-     - 0.8036 V
-     - 0.5770 V
-     - 0.6594 V
-     - 0.6715 V
-     - 0.6817 V
+     - 0.8068 V
+     - 0.5793 V
+     - 0.6621 V
+     - 0.6742 V
+     - 0.6844 V
      - 196.8 kΩ
      - 164.4 kΩ
    * - ff_res_wcs
      - 0.45 V
-     - 0.4491 V
-     - 0.3688 V
-     - 0.4007 V
-     - 0.4050 V
-     - 0.4087 V
+     - 0.4509 V
+     - 0.3703 V
+     - 0.4023 V
+     - 0.4067 V
+     - 0.4103 V
      - 108.8 kΩ
      - 98.1 kΩ
    * - ss_res_bcs_hot
      - 0.75 V
-     - 0.9712 V
-     - 0.7319 V
-     - 0.8216 V
-     - 0.8344 V
-     - 0.8452 V
+     - 0.9719 V
+     - 0.7324 V
+     - 0.8222 V
+     - 0.8350 V
+     - 0.8458 V
      - 163.0 kΩ
      - 140.2 kΩ
    * - ss_res_bcs_hot
      - 0.45 V
-     - 0.5436 V
-     - 0.4603 V
-     - 0.4940 V
-     - 0.4985 V
-     - 0.5023 V
+     - 0.5440 V
+     - 0.4607 V
+     - 0.4943 V
+     - 0.4989 V
+     - 0.5027 V
      - 90.4 kΩ
      - 82.9 kΩ
 
 - R_o is 163 to 197 kΩ in the 0.75 V range and 90 to 109 kΩ in the
   0.45 V range, and 140 to 164 kΩ and 83 to 98 kΩ with the 1 MΩ load.
-- A change of 1 % in the load resistance moves VREF by 0.14 to 0.16 % in
+- A change of 1 % in the load resistance moves VREF by 0.14 to 0.17 % in
   the 0.75 V range and by 0.08 to 0.10 % in the 0.45 V range.
 - A tolerance of ±10 % on the 1 MΩ load is too wide. At tt it moves VREF
   by -1.7 and +1.4 % in the 0.75 V range, outside the window of ±1 %, and
-  the crossings reach 0.6594 V (ff_res_wcs, 900 kΩ) and 0.8452 V
-  (ss_res_bcs_hot, 1.1 MΩ), outside 0.66 to 0.84 V.
+  ss_res_bcs_hot reaches 0.8458 V with 1.1 MΩ, outside 0.66 to 0.84 V.
+  ff_res_wcs keeps 0.6621 V with 900 kΩ, 2 mV inside.
 - From the Norton model of each corner, the nominal part stays inside the
   specification's windows in the 0.75 V range only for a load between
-  936 kΩ (the window at tt) and 1.05 MΩ (0.84 V at ss_res_bcs_hot), about
-  -6 to +5 %, with no margin left for mismatch. The 0.45 V range allows
-  914 kΩ to 1.15 MΩ, both set by the window at tt.
+  927 kΩ (the window at tt) and 1.04 MΩ (0.84 V at ss_res_bcs_hot), about
+  -7 to +4 %, with no margin left for mismatch. The 0.45 V range allows
+  900 kΩ to 1.12 MΩ, both set by the window at tt.
 - An input with no DC path (10 pF only) raises VREF by 16 to 20 % in the
   0.75 V range and by 9 to 11 % in the 0.45 V range, to 0.9712 V at
   ss_res_bcs_hot. A buffer with a gate input therefore needs a 1 MΩ
   resistor to VSS beside it, held to the tolerance above.
 
-``make datasheet`` now runs the same bench at every corner. It was not
-rerun for this section, so ``doc/datasheet/figures.md`` does not hold
-these figures yet.
+``doc/datasheet/figures.md`` holds the same figures as printed by the
+run.
 
 Power-up and restarts
 ---------------------
@@ -547,11 +541,16 @@ of VREF over its final value:
      - 0.23 / 0.00 %
      - 5.34 / 0.39 %
 
-Every restart ends at the VREF of the first start. One case is open: after
-a 300 us supply ramp at ss, 1.08 V and 85 °C, VREF peaks 40 to 47 % over
-its value in the 0.45 V range (``make ramps``, schematic), because the
-unbiased servo leaves CAS high while the core comes up. A reference buffer
-behind the cell must tolerate that peak at that corner.
+Every restart ends at the VREF of the first start. Some slower events are
+open, and each ends at its VREF. After a 300 us supply ramp at ss, 1.08 V
+and 85 °C, VREF peaks 40 to 47 % over its value in the 0.45 V range
+(``make ramps`` at commit ebaf9f2, schematic). At slow_cold an EN edge of
+1 ms takes VREF up to 31 % over its value in the 0.75 V range and 111 % in
+the 0.45 V range, and at ss, 1.08 V and 85 °C a dip to 0.8 V with a 10 us
+return peaks at 26 % (hand decks of the design review, schematic). In each
+case the unbiased servo leaves CAS high while the core comes up. A
+reference buffer behind the cell must tolerate these peaks, and EN should
+be driven with logic edges.
 
 Curves
 ------
@@ -559,7 +558,7 @@ Curves
 The plots and the noise and power-down figures come from ``make
 datasheet`` (``velin/datasheet.py``), whose runs are listed in
 ``doc/datasheet/figures.md`` and named in each plot's caption. The runs
-name commit 40cb116, the circuit of the CI run above.
+name commit 0f864bc, the commit of the CI run above.
 
 .. image:: datasheet/vref_temperature.png
 
@@ -591,51 +590,51 @@ one unit against 4kTR at every corner and reads a ratio of 1.00.
      - 0.5 to 150 Hz, 0.75 V range
      - 0.5 to 150 Hz, 0.45 V range
    * - tt
-     - 62.4 uV/√Hz
+     - 62.5 uV/√Hz
      - 19.8 uV/√Hz
      - 2.44 uV/√Hz
-     - 150.0 uV rms
-     - 89.3 uV rms
+     - 150.3 uV rms
+     - 89.5 uV rms
    * - slow_cold
      - 66.6 uV/√Hz
      - 21.1 uV/√Hz
      - 2.47 uV/√Hz
-     - 159.8 uV rms
-     - 95.6 uV rms
+     - 159.9 uV rms
+     - 95.7 uV rms
    * - fast_hot
-     - 59.6 uV/√Hz
-     - 18.9 uV/√Hz
-     - 2.56 uV/√Hz
-     - 143.9 uV rms
-     - 85.5 uV rms
+     - 60.1 uV/√Hz
+     - 19.1 uV/√Hz
+     - 2.58 uV/√Hz
+     - 145.0 uV rms
+     - 86.1 uV rms
    * - ff_res_wcs
-     - 58.0 uV/√Hz
-     - 18.4 uV/√Hz
-     - 2.38 uV/√Hz
-     - 139.8 uV rms
-     - 83.9 uV rms
+     - 58.3 uV/√Hz
+     - 18.5 uV/√Hz
+     - 2.39 uV/√Hz
+     - 140.4 uV rms
+     - 84.3 uV rms
    * - ss_res_bcs_hot
-     - 68.1 uV/√Hz
+     - 68.2 uV/√Hz
      - 21.6 uV/√Hz
      - 2.69 uV/√Hz
-     - 163.9 uV rms
-     - 97.2 uV rms
+     - 164.0 uV rms
+     - 97.3 uV rms
 
 The densities are those of the 0.75 V range. Flicker noise makes 98 to
 99 % of the band power at every corner. The PMOS devices give 95 % of it
 and the rppd resistors about 0.1 %. At tt in the 0.75 V range the largest
 contributors are:
 
-- the B unit of the mirror (XPB, 16/8 um on GP), 39.9 %
+- the B unit of the mirror (XPB, 16/8 um on GP), 39.8 %
 - the OTA's first-stage load on the output side (XM4, 4/8 um drawn as two
-  halves), 13.0 %
+  halves), 12.9 %
 - the same load's diode side (XM3), 12.3 %
 - the lower devices of the GC diode and of the sink feed (XPC1 and XPK1,
-  4/8 um each), 11.0 % each
+  4/8 um each), 11.1 % each
 
 With 300 mV of electrode offset digitised against VREF, 150 uV rms on
 VREF appears as about 60 uV rms at the ADC input (150 uV x 0.3 V /
-0.7505 V).
+0.7514 V).
 
 .. image:: datasheet/noise.png
 
@@ -655,30 +654,32 @@ current at the end of a 400 ms record.
      - VREF, EN low, 0.75 V range
      - Within 10 % of the final current, 0.75 / 0.45 V range
    * - tt
-     - 4.9 nA
+     - 5.2 nA
      - 0.02 mV
-     - 0.06 / 0.06 ms
+     - 0.07 / 0.07 ms
    * - slow_cold
      - 0.16 nA
      - 0.002 mV
-     - 1.6 / 1.6 ms
+     - 1.9 / 1.9 ms
    * - fast_hot
-     - 128 nA
-     - 0.40 mV
-     - 0.004 / 0.004 ms
+     - 134 nA
+     - 0.39 mV
+     - 0.006 / 0.006 ms
    * - ff_res_wcs
-     - 15.5 nA
+     - 16.5 nA
      - 0.05 mV
-     - 0.02 / 0.02 ms
+     - 0.03 / 0.03 ms
    * - ss_res_bcs_hot
-     - 14.2 nA
+     - 14.9 nA
      - 0.08 mV
-     - 0.02 / 0.02 ms
+     - 0.03 / 0.03 ms
 
 The final current is the same in both ranges. At fast_hot it was 124 nA
 at commit dea49b5. With the start-up's CAS pull-down (XRC) at 1/0.5 um a
 review read 137.9 nA, 13.1 nA of it leaking through XRC with CAS at VDD,
-and at 0.5/4 um the total is 128 nA.
+and with XRC at 0.5/4 um the datasheet run of commit 40cb116 read 128 nA.
+The start-up and clamp changes since then moved it to 134 nA, and the
+difference was not split by device.
 
 The idd_vdd run of ``make datasheet`` starts the cell from a ramp to each
 supply level from 1.0 to 1.4 V at tt. The cell starts and settles at
@@ -693,23 +694,23 @@ every level of the sweep, 1.0 V included.
      - Supply current, 0.45 V range
      - VREF, 0.45 V range
    * - 1.08 V
-     - 10.95 uA
-     - 0.7500 V
-     - 10.87 uA
-     - 0.4498 V
+     - 11.18 uA
+     - 0.7511 V
+     - 11.10 uA
+     - 0.4505 V
    * - 1.20 V
-     - 11.02 uA
-     - 0.7502 V
-     - 10.93 uA
-     - 0.4493 V
+     - 11.25 uA
+     - 0.7514 V
+     - 11.16 uA
+     - 0.4500 V
    * - 1.32 V
-     - 11.08 uA
-     - 0.7504 V
-     - 10.99 uA
-     - 0.4490 V
+     - 11.32 uA
+     - 0.7515 V
+     - 11.23 uA
+     - 0.4496 V
 
-Line regulation over 1.08 to 1.32 V is 1.75 mV/V in the 0.75 V range and
--3.44 mV/V in the 0.45 V range.
+Line regulation over 1.08 to 1.32 V is 1.66 mV/V in the 0.75 V range and
+-3.49 mV/V in the 0.45 V range.
 
 .. image:: datasheet/idd_vdd.png
 

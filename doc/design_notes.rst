@@ -814,8 +814,11 @@ datasheet benches were written (it landed as 1814f81, with the same cells
 and benches).
 
 After the servo and start-up changes ``make datasheet`` ran again in a
-clean clone of commit 40cb116, and the datasheet and ``doc/datasheet/``
-quote that run.
+clean clone of commit 40cb116. After the start-up of the sense current,
+the servo hold and the low-supply clamp it ran in a clean clone of commit
+0f864bc (``JOBS=6``, every run with status 0, powerdown the longest at
+1006 s), and the datasheet and ``doc/datasheet/`` quote that run. It now
+includes the load bench at every corner.
 
 Output noise
 ------------
