@@ -1836,7 +1836,8 @@ After a 300 us supply ramp to 1.08 V at ss and 85 °C, VREF peaks 47.0 %
 over its value in the 0.45 V range with typical rppd and 40.2 % with
 low-sheet rppd (``make ramps`` at commit ebaf9f2). We traced the
 typical-rppd case with every node saved (the ramps deck of
-``sweeps/velin_ramps.toml`` run by hand on the cells of commit 8687156):
+``sweeps/velin_ramps.toml`` run by hand on the cells of commit 8687156,
+schematic):
 
 - KICK never rose above 0.15 V on this ramp, because the sense current
   pulled it down as fast as its weak pull-up raised it, so neither the
@@ -1849,7 +1850,9 @@ typical-rppd case with every node saved (the ramps deck of
   before the servo, biased by then, had slewed CAS down to 0.20 V.
 
 Every attempt was judged on the 300 us ramp at ss_low_hot and
-ss_res_bcs_hot in the 0.45 V range, on working copies:
+ss_res_bcs_hot in the 0.45 V range, on working copies (``signoff sim
+sweeps/velin_ramps.toml ramps``, schematic). The stb and psrr figures
+below are from ``signoff sim signoff/velin.toml`` on the extracted core.
 
 1. The servo bias watch of step 5 of "Start-up released by the sense
    current" (NOBIAS holds CAS low with XBC and the servo off with XFB until
@@ -1874,13 +1877,14 @@ ss_res_bcs_hot in the 0.45 V range, on working copies:
    branch). Its reviewer broke it
    (design review). XCD carries 0.72 uA at tt and 0.96 uA at slow_cold,
    because A is higher in operation than at the start, and the servo's
-   XM6 must supply it. Its g_m rose about tenfold and lifted a loop-gain
+   XM6 must supply it (settled decks of the review, schematic). Its g_m rose about tenfold and lifted a loop-gain
    peak near 6.3 MHz above unity at slow_cold: the servo margin read
-   -52.4°, and a 10 us start-up with 2 ns steps ended in a limit cycle of
-   123 mV p-p on CAS. The supply current at tt read 11.97 uA, and 10 of 30
+   -52.4° (stb bench, extracted core), and a 10 us start-up with 2 ns
+   steps ended in a limit cycle of 123 mV p-p on CAS (schematic). The supply current at tt read 11.97 uA, and 10 of 30
    mismatch parts drew more than 12 uA.
 6. XCD weakened by stacking 4, 8 and 16 copies: 180, 90 and 45 nA at tt,
-   but 8.4, 17.8 and 27.1 % at ss_low_hot. The current that cures the case
+   but 8.4, 17.8 and 27.1 % at ss_low_hot (hand-run ramps decks,
+   schematic). The current that cures the case
    and the current that the servo can carry in operation are a decade
    apart, because a device on A is stronger in operation than at the
    start.

@@ -95,3 +95,16 @@ def test_floating_nets_are_those_with_only_capacitors_and_a_tie():
 def test_floating_nets_leave_the_comparison_by_their_last_name():
     hints = {"xcore.f1": 0.3, "xcore.n1": 0.5, "xf1.n1": 0.2, "vref": 0.75}
     assert acrun.without_floating(hints, {"f1"}) == {"xcore.n1": 0.5, "xf1.n1": 0.2, "vref": 0.75}
+
+
+def test_relaxed_decks_leave_out_each_option_set_once():
+    circuit = ".options method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 gminsteps=0\n"
+    decks = list(acrun.relaxed_decks(circuit))
+    assert [removed for _, removed in decks] == [[], ["abstol=1e-14", "vntol=1e-7"], ["gminsteps=0"],
+                                                 ["gminsteps=0", "abstol=1e-14", "vntol=1e-7"]]
+    assert decks[3][0] == ".options method=gear reltol=1e-4\n"
+
+
+def test_relaxed_decks_skip_a_deck_already_tried():
+    decks = list(acrun.relaxed_decks(".options method=gear reltol=1e-4 gminsteps=0\n"))
+    assert [removed for _, removed in decks] == [[], ["gminsteps=0"]]

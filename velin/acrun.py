@@ -42,6 +42,22 @@ write settle.raw all
 RELAXED_OPTIONS = ((), (" abstol=1e-14", " vntol=1e-7"), (" gminsteps=0",),
                    (" gminsteps=0", " abstol=1e-14", " vntol=1e-7"))
 
+def relaxed_decks(circuit):
+    """The circuit with each set of RELAXED_OPTIONS left out, in order, with
+    the options that were really removed. A set that changes nothing already
+    tried is skipped, so no attempt runs twice."""
+    seen = set()
+    for relax in RELAXED_OPTIONS:
+        deck, removed = circuit, []
+        for strict in relax:
+            if strict in deck:
+                deck = deck.replace(strict, "")
+                removed.append(strict.strip())
+        if deck not in seen:
+            seen.add(deck)
+            yield deck, removed
+
+
 # The settled start-up can still be a few millivolts from rest, on VREF in the
 # 0.45 V range at fast_hot and on the OTA's high-gain nodes, while every other
 # DC solution of the circuit lies tenths of a volt away.
@@ -285,10 +301,7 @@ def run_hinted(name, title, circuit, control, damped, settle=SETTLE_CONTROL):
     if left_out:
         print(f"note: the Newton and AC run leaves out {len(left_out)} devices with every terminal on one net "
               f"({', '.join(left_out[:3])}{', ...' if len(left_out) > 3 else ''}); the settle keeps them")
-    for attempt, relax in enumerate(RELAXED_OPTIONS, start=1):
-        deck = circuit
-        for strict in relax:
-            deck = deck.replace(strict, "")
+    for attempt, (deck, removed) in enumerate(relaxed_decks(circuit), start=1):
         write_deck(os.path.join(folder, f"{name}.sp"), title, signoff_includes(newton_netlist),
                    deck + ".include nodeset.spice\n", control)
         log = run_ngspice(folder, f"{name}.sp")
@@ -297,8 +310,8 @@ def run_hinted(name, title, circuit, control, damped, settle=SETTLE_CONTROL):
         print(f"note: attempt {attempt} fell back to a transient operating point")
     else:
         raise RunError("ngspice fell back to a transient operating point")
-    if relax:
-        print(f"note: the Newton point came with {', '.join(option.strip() for option in relax)} left out")
+    if removed:
+        print(f"note: the Newton point came with {', '.join(removed)} left out")
     return folder, without_floating(hints, floating_nets(environment("SIGNOFF_NETLIST")))
 
 
