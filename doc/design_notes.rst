@@ -1889,6 +1889,18 @@ below are from ``signoff sim signoff/velin.toml`` on the extracted core.
    apart, because a device on A is stronger in operation than at the
    start.
 
+``make ramps`` on the branch with XCD (commit f8287eb, clean clone,
+schematic) ran all 100 nominal runs and 66 of the 69 seeded ones to their
+VREF. Three seeded sags at slow_cold (to 0.8 V with seeds 2 and 5, to
+0.6 V with seed 2) stopped on a timestep too small in a Q1 device as the
+core came back, as two seeded sags had on commit ea93f18. The sags deck
+now takes steps of at most 0.2 us. With it the three cases and the other
+seeds of both sags ran through on that branch and ended at their VREF
+(``signoff sim sweeps/velin_ramps.toml sags --corner slow_cold --at
+sag=0.8 --samples 6``, and the same at 0.6 V), and on the landed cells
+(commit 1d5e319) the sag to 0.6 V at slow_cold ended at its VREF for the
+nominal part and all six seeds, peaking at 1.92 % at most.
+
 None of these is in the cell. A cure must act only while the servo is
 unbiased and hold the servo off as well, which is attempt 1, and that
 needs an operating point that the AC benches can find at fast_hot. The
