@@ -26,7 +26,7 @@ Besides the transistor netlists, velin-ref has a Verilog-A model in `model/velin
 
 ## Results
 
-The figures come from one run of `.ci/run` on a fresh clone of commit 0f864bc, with an empty HOME, on eight cores with no other run. It took 25 minutes, and every configuration ended SIGNOFF PASS. In every run velin_core is its layout extracted by Magic with wire capacitance, and the mirror, servo and start-up are schematics. signoff's table labels every row "on the schematic", although the velin_core in each run's netlist (its cells.spice) is the extraction. The specification's rows on the extracted core (TC, PSRR, phase margin and the TC stretch) are judged on it. The model row compares the Verilog-A model with that same circuit.
+The figures come from one run of `.ci/run` on a fresh clone of commit 0f864bc, with an empty HOME, on eight cores with no other run. It took 25 minutes, and every configuration ended SIGNOFF PASS. A second run on a fresh clone of commit d143bbe, after a change to how the AC benches retry their Newton point, took 25 minutes and gave the same figures to every printed digit. In every run velin_core is its layout extracted by Magic with wire capacitance, and the mirror, servo and start-up are schematics. signoff's table labels every row "on the schematic", although the velin_core in each run's netlist (its cells.spice) is the extraction. The specification's rows on the extracted core (TC, PSRR, phase margin and the TC stretch) are judged on it. The model row compares the Verilog-A model with that same circuit.
 
 | Row | Specification | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
