@@ -13,6 +13,8 @@ XWIRE VDD VSS GP GC CAS A B Y ISNK IBIAS SNS FREE VREF velin_wires
 
 * ONE COPY PER RANGE
 * Each copy has its own supply, so the two responses do not mix.
+* EN and RSEL come from sources with no AC, so the figures hold with both
+* pins quiet.
 VSUP_LOW sup_low 0 dc {vdd} ac 1 pwl(0 0 10u {vdd})
 RSUP_LOW sup_low vdd_low 10
 VEN_LOW en_low_drive 0 dc {vdd} pwl(0 0 10u {vdd})

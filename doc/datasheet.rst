@@ -52,6 +52,8 @@ Conditions
 
 Every bench feeds VDD through 10 Ω with a 10 us ramp, drives EN and RSEL
 through 1 kΩ with real edges, and loads VREF with 10 pF and 1 MΩ. The
+psrr bench drives EN and RSEL from sources that carry no ripple, so its
+figures hold with both pins at a quiet level (see Characteristics). The
 corners are listed below. The two crossings are the cases where the
 resistors and the transistors pull VREF furthest apart.
 
@@ -144,7 +146,7 @@ below, which come from the datasheet runs.
      - 56.6
      - 77.5
      - 86.1
-   * - PSRR at 1 kHz, worse range
+   * - PSRR at 1 kHz, worse range, EN and RSEL quiet
      - 40 dB minimum
      - 55.0 dB
      - 48.6 dB
@@ -219,6 +221,19 @@ A settling time of 0 us means that VREF was already within 1 % of its
 final value when the ramp or the sag ended. The peak row is the project's
 startup_overshoot row. Its peaks come from the 1 ms ramp, and the section
 on power-up gives them by event.
+
+A high RSEL that carries the supply ripple, as from logic on the cell's
+own supply, passes it to the gate of the range switch, and VREF follows
+it. With RSEL fed from the rippled supply through 1 kΩ and EN quiet, the
+0.45 V range becomes the worse one and reads 49.3 dB at tt, 42.8 dB at
+slow_cold and 47.7 dB at fast_hot, below the table's figures. With EN fed
+from the rippled supply as well, tt and slow_cold read within 0.1 dB of
+that, and fast_hot reads 54.2 dB: ripple on EN alone raised both ranges
+there, to 55.9 and 64.9 dB, and its cause was not traced. These are the
+psrr bench so changed, on commit 6e1f138, extracted core. At the
+crossings, with both pins fed from the rippled supply, the worse range
+over the ten mismatch parts that CI runs read 47.1 to 48.0 dB at
+ff_res_wcs and 42.7 to 46.7 dB at ss_res_bcs_hot (schematic).
 
 Mismatch, from the same CI run (30 samples, seeds 1 to 30) and from
 ``make mismatch`` (300 samples, seeds 1 to 300, commit dea49b5):
@@ -543,11 +558,14 @@ of VREF over its final value:
 
 Every restart ends at the VREF of the first start. Some slower events are
 open, and each ends at its VREF. After a 300 us supply ramp at ss, 1.08 V
-and 85 °C, VREF peaks 40 to 47 % over its value in the 0.45 V range
-(``make ramps`` at commit ebaf9f2, schematic). At slow_cold an EN edge of
-1 ms takes VREF up to 31 % over its value in the 0.75 V range and 111 % in
-the 0.45 V range, and at ss, 1.08 V and 85 °C a dip to 0.8 V with a 10 us
-return peaks at 26 % (hand decks of the design review, schematic). In each
+and 85 °C, VREF peaks over its value in the 0.45 V range by 40.2 % with
+low-sheet rppd and 47.0 % with typical rppd (``make ramps`` at commit
+ebaf9f2, schematic), and by more with high-sheet rppd, the slow corner's
+own pairing: 52.9 % (the ramps bench at 300 us with that corner added, on
+commit 6e1f138, schematic). At slow_cold an EN edge of 1 ms takes VREF up
+to 31 % over its value in the 0.75 V range and 111 % in the 0.45 V range,
+and at ss, 1.08 V and 85 °C a dip to 0.8 V with a 10 us return peaks at
+26 % (hand decks of the design review, schematic). In each
 case the unbiased servo leaves CAS high while the core comes up. A
 reference buffer behind the cell must tolerate these peaks, and EN should
 be driven with logic edges.
@@ -723,9 +741,14 @@ Behavioural model
 quadratic in temperature, with k and R_s for the range that RSEL selects
 and EN stopping the output current. The model bench fits the terms at each
 corner from the transistor circuit's own currents over -20 to 85 °C and
-compares the model with it. The largest difference is 0.122 mV at
-fast_hot, against 1.5 mV. The model has no supply dependence, start-up
-or loop dynamics, and its parameters hold for one corner at a time.
+compares the model with it. The largest difference is 0.259 mV at
+fast_hot, against 1.5 mV (the CI run of commit 0f864bc, table above). The
+file's default parameters are the bench's card at tt for the landed cells
+(``signoff sim signoff/velin.toml model --corner tt`` at commit 6e1f138,
+extracted core), to seven digits. With them the model stays within 0.075
+mV of the transistors at tt, and at another corner it needs that corner's
+card. The model has no supply dependence, start-up or loop dynamics, and
+its parameters hold for one corner at a time.
 
 Open items
 ----------

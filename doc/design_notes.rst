@@ -762,8 +762,10 @@ reads 0.056 mV and vref_model_v 0.7199 V, so model_vref_tt fails.
 
 After the string change the CI run of commit dea49b5 reads err_mv 0.028,
 0.017 and 0.128 mV at tt, slow_cold and fast_hot, with vref_model_v
-0.7505 V at tt, and the Q2 fault's model reads 0.7231 V. The defaults in
-``model/velin_ref.va`` are the tt fit of that circuit.
+0.7505 V at tt, and the Q2 fault's model reads 0.7231 V. The model's
+defaults were then set to the tt fit of that circuit. They now hold the
+tt card of the landed cells (the model bench at tt on commit 6e1f138,
+extracted core), with which the model reads 0.7514 V at 27 °C.
 
 Five failures came on the way:
 
@@ -1834,7 +1836,11 @@ Overshoot after a 300 us ramp
 
 After a 300 us supply ramp to 1.08 V at ss and 85 °C, VREF peaks 47.0 %
 over its value in the 0.45 V range with typical rppd and 40.2 % with
-low-sheet rppd (``make ramps`` at commit ebaf9f2). We traced the
+low-sheet rppd (``make ramps`` at commit ebaf9f2). With high-sheet rppd
+and cmim (wcs) it peaks 52.9 %, and 0.5 to 52.8 % over six seeds
+(``signoff sim sweeps/velin_ramps.toml ramps --at ramp=300u`` on commit
+6e1f138, with a corner ss_res_wcs_hot added to a working copy of the
+sweep, schematic). We traced the
 typical-rppd case with every node saved (the ramps deck of
 ``sweeps/velin_ramps.toml`` run by hand on the cells of commit 8687156,
 schematic):

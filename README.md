@@ -22,7 +22,7 @@ velin_core (ota, ptat_core, ctat and string) is drawn from the kit's PCells by `
 
 ![velin_core layout](doc/velin_core_layout.png)
 
-Besides the transistor netlists, velin-ref has a Verilog-A model in `model/velin_ref.va`. It gives VREF = k R_s (I_P + I_C), with each term a quadratic in temperature. The model bench fits these terms at each corner from the currents of the transistor circuit and compares the model with it over -20 to 85 °C in both ranges.
+Besides the transistor netlists, velin-ref has a Verilog-A model in `model/velin_ref.va`. It gives VREF = k R_s (I_P + I_C), with each term a quadratic in temperature. The model bench fits these terms at each corner from the currents of the transistor circuit and compares the model with it over -20 to 85 °C in both ranges. The file's default parameters are the bench's card at tt for the landed cells (the model bench at tt on commit 6e1f138, extracted core), with which the model stays within 0.075 mV of the transistors at tt. At another corner the model needs that corner's card.
 
 ## Results
 
@@ -37,12 +37,14 @@ The figures come from one run of `.ci/run` on a fresh clone of commit 0f864bc, w
 | TC at tt (stretch) | ≤ 40 ppm/°C | 38.7 | | | met, extracted core |
 | VREF spread, 30 seeds | sigma/mean ≤ 1.5 % at tt | 1.13 % | | | met |
 | Low-voltage deviation, 30 seeds, worst | ≤ 1 % at slow_cold | | 0.048 % | | met |
-| PSRR at 1 kHz, worse range | ≥ 40 dB | 55.0 dB | 48.6 dB | 51.1 dB | met, extracted core |
+| PSRR at 1 kHz, worse range, EN and RSEL quiet | ≥ 40 dB | 55.0 dB | 48.6 dB | 51.1 dB | met, extracted core |
 | Phase margin, amplifier loop | ≥ 50° | 63.9° | 66.6° | 59.1° | met, extracted core |
 | Start-up, 1 % of final | ≤ 100 us | 34.5 us | 46.5 us | 30.7 us | met |
 | Supply current | ≤ 12 uA at tt | 11.25 uA | | | met |
 | RSEL settling to 0.1 %, worse step (stretch) | ≤ 20 us | 21.9 us | 24.4 us | 20.8 us | missed, pending |
 | Model against transistors, -20 to 85 °C, both ranges | ≤ 1.5 mV | 0.075 mV | 0.022 mV | 0.259 mV | met |
+
+The psrr bench, here and at the crossings below, drives EN and RSEL from sources that carry no ripple. A high RSEL that carries the supply ripple, as from logic on the cell's own supply, passes it to VREF through the range switch and lowers the 0.45 V range's rejection below these figures. With RSEL fed from the rippled supply through 1 kΩ and EN quiet, that range read 49.3 dB at tt, 42.8 dB at slow_cold and 47.7 dB at fast_hot (the psrr bench so changed, on commit 6e1f138, extracted core). The datasheet gives the case with EN on the supply as well.
 
 The project adds its own rows, against 50°, 100 us or 10 %:
 
@@ -69,13 +71,13 @@ Two crossings of the ranges run in CI as their own configuration (schematic thro
 |---|---|---|
 | VREF, 0.75 / 0.45 V range | 0.67353 / 0.40627 V | 0.83447 / 0.49855 V |
 | TC, box method, 0.75 / 0.45 V range | 92.4 / 77.5 ppm/°C | 74.7 / 86.1 ppm/°C |
-| PSRR at 1 kHz, worse range, 10 mismatch parts | 49.6 to 50.1 dB | 42.9 to 47.3 dB |
+| PSRR at 1 kHz, worse range, 10 mismatch parts, EN and RSEL quiet | 49.6 to 50.1 dB | 42.9 to 47.3 dB |
 | Phase margin, amplifier / servo loop | 66.2° / 82.4° | 62.4° / 81.8° |
 | Start-up, 1 % of final | 36.0 us | 40.1 us |
 | Settling after a 1 ms ramp and after a slow sag | 0 and 0 us | 0 and 0 us |
 | Peak of VREF over its final value, worse range | 0.64 %, met | 5.34 %, met |
 
-The planted faults: the 1:7 Q2 array moves vref_tt and the model's VREF, the Miller capacitor at a tenth must fail pm at every corner, and a shorted R1 unit in the drawn core fails the core's resistor-ratio row. Each fault is caught in the CI run above. `signoff/pending` holds the RSEL stretch row and two open start-up cases outside CI: VREF peaks 40 to 47 % over its value after a 300 us supply ramp at ss, 1.08 V and 85 °C, and up to 111 % after an EN edge of 1 ms at slow_cold, because the unbiased servo leaves CAS high while the core comes up (design notes, "Overshoot after a 300 us ramp"). CI prints that list at its end.
+The planted faults: the 1:7 Q2 array moves vref_tt and the model's VREF, the Miller capacitor at a tenth must fail pm at every corner, and a shorted R1 unit in the drawn core fails the core's resistor-ratio row. Each fault is caught in the CI run above. `signoff/pending` holds the RSEL stretch row and two open start-up cases outside CI, both because the unbiased servo leaves CAS high while the core comes up (design notes, "Overshoot after a 300 us ramp"). After a 300 us supply ramp at ss, 1.08 V and 85 °C, VREF peaks over its value in the 0.45 V range by 40.2 % with low-sheet rppd and 47.0 % with typical rppd (`make ramps` at commit ebaf9f2), and by more with high-sheet rppd: 52.9 % (the ramps bench at 300 us with that corner added, on commit 6e1f138), all on the schematic. After an EN edge of 1 ms at slow_cold it peaks up to 111 % (hand decks of the design review, schematic). CI prints that list at its end.
 
 The datasheet (`doc/datasheet.rst`) adds the curves, the noise, the power-down current, the supply current against VDD, VREF against the load and the per-part figures over mismatch samples.
 
